@@ -1,0 +1,67 @@
+* cravel sparam: S-parameters 1 to 200 GHz, stability and collector currents
+.include fixture.spice
+.include ../netlist/cravel_pa.spice
+
+xdut rfin rfout vcc 0 iref1 iref2 pd trim1 trim0 cravel_pa
+
+xfeed vcc supply_feed vdd_level={vdd}
+xref1 vcc iref1 iref_source iref=0.75m
+xref2 vcc iref2 iref_source iref=1.5m
+
+* start each HBT with current flowing, so the operating point needs no gmin stepping
+.nodeset v(xdut.db)=0.88 v(xdut.pb)=0.9 v(xdut.xcore.vbd)=0.9 v(xdut.xcore.vbp)=0.91 v(iref1)=0.9 v(iref2)=0.92 v(vcc)=1.19 v(xdut.pout)=1.18 v(xdut.pin)=1.18 v(xdut.dout)=1.18
+
+* static pins: pd low, trim code 01
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+vtrim1 trim1src 0 0
+rtrim1 trim1src trim1 1k
+vtrim0 trim0src 0 {vdd}
+rtrim0 trim0src trim0 1k
+
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+op
+let ic_driver_ma = -1000*i(l.xdut.xlst1.l0)
+let ic_power_ma = -1000*i(l.xdut.xlst2.l0)
+let stub_drop_mv = 1000*(v(vcc) - v(xdut.pout))
+print ic_driver_ma ic_power_ma stub_drop_mv
+
+* mu and mu' of Edwards and Sinsky from the four S-parameters
+define edwards(input, reverse, forward, output) (1 - abs(input)^2)/(abs(output - conj(input)*(input*output - reverse*forward)) + abs(reverse*forward))
+
+sp lin 200 1e9 200e9
+meas sp s21_db find vdb(s_2_1) at=60e9
+meas sp s22_db find vdb(s_2_2) at=60e9
+meas sp s11_db find vdb(s_1_1) at=60e9
+let mu_min = vecmin(edwards(s_1_1, s_1_2, s_2_1, s_2_2))
+let lowest = vecmin(edwards(s_2_2, s_2_1, s_1_2, s_1_1))
+if lowest < mu_min
+  let mu_min = lowest
+end
+print mu_min
+
+* wiring inductance halved, doubled, and 5 pH more on the emitters
+* Each sp run makes a new plot, so the lowest mu so far is kept in a variable.
+set worst = $&mu_min
+foreach change wire_scale=0.5 wire_scale=2 emitter_extra=5p
+  alterparam cravel_pa wire_scale=1
+  alterparam cravel_pa emitter_extra=0
+  alterparam cravel_pa $change
+  reset
+  sp lin 200 1e9 200e9
+  let lowest = vecmin(edwards(s_1_1, s_1_2, s_2_1, s_2_2))
+  if lowest < $worst
+    set worst = $&lowest
+  end
+  let lowest = vecmin(edwards(s_2_2, s_2_1, s_1_2, s_1_1))
+  if lowest < $worst
+    set worst = $&lowest
+  end
+end
+let mu_min_wiring = $worst
+print mu_min_wiring
+.endc
+.end

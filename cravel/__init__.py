@@ -1,0 +1,1 @@
+"""Cravel 60 GHz power-amplifier driver: design scripts and measurements."""

@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan, and
+each fault they could show was fixed in the plan. A second set of cases, found by reading the plan and
+the specification, was worked later against the circuit. The table keeps every finding with the test or
+run that now covers it. Where the part is not built yet, the row in ``signoff/pending`` that holds it is
+named instead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 24 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - k held at the wrong corner
+     - Sets solved for k = 1.2 at tt fall to k of 0.5 to 0.8 at ff_cold, where U is 3 dB higher, and
+       lose 4 to 5 dB of gain per stage at ss_hot.
+     - blocks stability and S22
+     - Sets are solved on the ff_cold Touchstone and kept only with k of at least 1.05 and S22 of at
+       most -12 dB at every corner under one output match.
+     - ``runs/embed_driver.csv`` and ``runs/embed_power.csv``; sparam ``mu_min`` and ``s22_db`` at
+       ff_cold, ``s21_db`` at ss_hot
+   * - Gain budget 15 dB low
+     - The card gives about 19 dB per stage, so a sweep from -30 dBm starts compressed and a -25 dBm
+       drive tone saturates the output.
+     - blocks compression and the main rows
+     - Power sweep starts at -60 dBm, drive tone is -50 dBm.
+     - power prints ``gain_second_delta_db`` (row ``power_reference``, at most 0.05 dB)
+   * - Peak PAE at ss_hot without margin
+     - The Q = 15 loss charged to DC leaves 0.54 V of swing and about 10 % PAE.
+     - blocks pae_peak
+     - Inductors carry their own DC resistance and a loss that rises with frequency; driver at 6 mA;
+       YL,opt is taken at ss_hot too.
+     - power ``pae_peak_pct`` at ss_hot; sparam ``stub_drop_mv``
+   * - Mirror ratio follows exp(Iref Re / Vt)
+     - With degeneration on one side only, quiescent current spans 71 to 139 % over corners and 61 to
+       171 % at the crossings.
+     - blocks compression at a crossing
+     - Reference at the output device's current density, the same Ie Re (about 25 mV) on both sides.
+     - sparam ``ic_driver_ma`` and ``ic_power_ma`` at every corner; crossings are pending
+       (``crossings``)
+   * - Base not held at low impedance; avalanche worst hot
+     - About 0.9 kOhm at the base puts BVCER near 2.1 V, under the 2.6 V peak, and multiplication is
+       1.6 times stronger at 85 C.
+     - could block vce_peak
+     - Base source impedance of 150 ohm at most; vce_peak judged fast at 1.26 V, -20 C and 85 C; 10 %
+       more reference current may raise the current at full drive by 20 % at most.
+     - stress ``vce_peak_v`` and ``ic_drift_pct`` (row ``bias_drift``) at ff_cold, -20 C and 85 C
+   * - Quiet bench started from zero current when cold
+     - A supply ramp from 0 V stalls self-heating HBTs at ss_cold and ff_cold and voids the run.
+     - blocks undriven
+     - The undriven run starts from the operating point, kicked by a 5 % supply step; power-up is a
+       separate recorded run.
+     - quiet at every corner; power-up is pending (``powerup``)
+   * - Drive bench ended before its window
+     - A 1.5 ns run with a window that opens at 2 ns gives no figure.
+     - blocks main_tt
+     - 3 ns run, whole periods from 2 ns.
+     - drive ``gain_settle_db`` (row ``drive_settle``, at most 0.05 dB)
+   * - CI budget missed the model fault
+     - A fault on a model row reruns the model at every corner.
+     - costs time
+     - Model sweeps capped at 30 points; budget rebooked.
+     - the wall time that ``.ci/run`` prints; the model is pending (``model``)
+   * - Unmodelled collector wiring
+     - +10 pH in both X2 takes the amplifier's mu from 1.07 to 0.67 near 57 GHz, and the extraction
+       is capacitance only.
+     - blocks stability
+     - Wiring inductance of every strap and pin run stays in the assembly; the solver reads it, keeps
+       X2 of at least three times the collector wiring, and checks k with the wiring halved and doubled.
+     - solver tables; sparam ``mu_min_wiring`` (row ``stability_wiring``)
+   * - Node with no DC path
+     - A capacitive X1 behind a series DC block leaves a node that touches only capacitors.
+     - blocks every row
+     - X1's cmim is the stage's DC block; the solver refuses a set whose X2 gives no collector feed.
+     - ``tests/test_embed.py``; every design run fails on a singular matrix (``cravel/kit.py``)
+   * - 16-emitter device outside the card
+     - Nx = 16 gives a negative substrate capacitance and 15 fF less at the collector than the drawn
+       array.
+     - costs S22 margin
+     - Qd and Qp are 8 and 16 single-emitter instances, each its own mismatch draw.
+     - ``cells/cravel_core.sch``; the comparison with the extracted core is pending (``layout``)
+   * - Compression read before the bias settles
+     - Levels of 2.5 ns read after 2 ns miss about a quarter of the bias shift when its time constant
+       is 1.7 ns, so 1.2 dB of settled compression can read 0.97 dB.
+     - could pass the compression row falsely
+     - Levels from 10 dB below the input 1 dB point upwards are held 10 ns, and the last two 0.5 ns
+       windows of each must agree.
+     - power ``settle_gain_db`` and ``settle_current_pct`` (rows ``power_settle_gain`` and
+       ``power_settle_current``)

@@ -1,0 +1,47 @@
+Design failures
+===============
+
+Each failure met while the design was built, with its cause and the fix that now stands.
+
+Driver ballast shorted the base at 60 GHz
+-----------------------------------------
+
+The driver set chosen on a first core was refused once the real bias cell was in place: S22 rose to
+-8.1 dB at ff_cold and the bare stage's U fell from 13.4 dB to 9.1 dB at tt. The 12.5 ohm ballast,
+the largest that keeps the base's DC source impedance under 150 ohm, runs to VB, which the bias cell
+decouples, so it sat across the base at 60 GHz. The ballast now reaches DB through a 300 pH choke
+outside the core (core pin DV). The choke adds 0.6 ohm at DC and 113 ohm at 60 GHz, and U came back
+to 14.9 dB. The power stage keeps its 40 ohm ballast on PB directly, because a choke there moved the
+end of the capacitive-X1 branch below three times the collector wiring and no power set was kept.
+
+Collector wiring left no set to keep
+------------------------------------
+
+With the units in rows along one side and a 20 um pin run to X2, the collector wiring came to 17 pH
+(driver) and 19 pH (power stage). The rule that X2 be at least three times the collector wiring then
+lay past the end of the branch where X1 is capacitive, and every set with enough margin of k at
+ff_cold was refused. Both arrays are now two rows mirrored about one collector strap that is fed at its
+middle, with X2 placed at the strap. The estimates are 4 pH (driver) and 7 pH (power stage).
+
+Bench reference source ran out of headroom
+-------------------------------------------
+
+The first PMOS mirror of the benches (200 um wide) left the triode region only above about 0.3 V, and
+with the IREF pins near 0.93 V it delivered 1.30 mA of 1.5 mA at tt and 1.07 mA at ss_cold, so the
+power stage ran at 70 % of its current there. The bench's mirror devices are now 4000 um wide, which
+gives 98 % at tt and 94 % at ss_cold with the pin at 0.96 V.
+
+Operating point of the core at ss_hot
+-------------------------------------
+
+The first Newton step of the core's operating point is singular at ss_hot, and gmin stepping is needed
+to converge. The characterisation decks start every HBT base at 0.88 V with ``.nodeset``. The sparam
+bench counts the operating points that needed help, and the row ``op_clean`` holds the typical corner to
+none.
+
+The printed form of equation (4)
+--------------------------------
+
+Equation (4) of the Gmax-core paper (Section III.B) has (Y11Z1 + Y22M) in its numerator, where a nodal
+solution of the embedded two-port gives (Y22Z1 + Y11M). The solver uses the nodal form, and its test
+against the nodal solution fails on the printed one.
