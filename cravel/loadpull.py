@@ -525,7 +525,7 @@ def main(argv=None):
     command = "python3 -m cravel.loadpull " + " ".join(argv if argv is not None else sys.argv[1:])
 
     try:
-        core = Path(arguments.core)
+        core = Path(arguments.core).resolve()
         if not core.is_file():
             raise LoadPullError(f"{core}: no core netlist")
         sets = read_sets(arguments.sets)
@@ -533,7 +533,7 @@ def main(argv=None):
             sets = [found for found in sets if label(found) == arguments.only]
         if not sets:
             raise LoadPullError(f"{arguments.sets}: no kept set to load-pull")
-        folder = Path(arguments.folder)
+        folder = Path(arguments.folder).resolve()
         if arguments.sweep:
             if arguments.load is None or len(sets) != 1 or len(arguments.corner) != 1:
                 raise LoadPullError("--sweep needs --load, one set (--only) and one corner")

@@ -72,12 +72,13 @@ named instead.
      - blocks stability
      - Wiring inductance of every strap and pin run stays in the assembly; the solver reads it, keeps
        X2 of at least three times the collector wiring, and checks k with the wiring halved and doubled.
+       Each array is two rows mirrored about one collector strap, so the wiring is 4 and 7 pH.
      - solver tables; sparam ``mu_min_wiring`` (row ``stability_wiring``)
    * - Node with no DC path
      - A capacitive X1 behind a series DC block leaves a node that touches only capacitors.
      - blocks every row
      - X1's cmim is the stage's DC block; the solver refuses a set whose X2 gives no collector feed.
-     - ``tests/test_embed.py``; every design run fails on a singular matrix (``cravel/kit.py``)
+     - ``tests/test_embed.py``; sparam ``op_steps`` (row ``op_clean``, none at tt)
    * - 16-emitter device outside the card
      - Nx = 16 gives a negative substrate capacitance and 15 fF less at the collector than the drawn
        array.
