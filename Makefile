@@ -53,6 +53,7 @@ signoff: netlists
 
 check: netlists
 	$(PYTHON) -m pytest -q tests
+	@echo "open items (signoff/pending):"; cat signoff/pending
 	@start=$$(date +%s); signoff run signoff/cravel.toml; status=$$?; \
 	  echo "signoff wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 
