@@ -546,7 +546,7 @@ def _complex_ms(value):
     return f"{value.real:.3f}{sign}j{abs(value.imag):.3f}"
 
 
-def _admittance(text):
+def admittance_argument(text):
     try:
         conductance, susceptance = (float(part) for part in text.split(","))
     except ValueError:
@@ -563,8 +563,8 @@ def main(argv=None):
     parser.add_argument("--x2", nargs=3, type=float, default=(-40.0, 120.0, 2.0), metavar=("FIRST", "LAST", "STEP"),
                         help="X2 grid in ohm")
     parser.add_argument("--k", type=float, default=TARGET_K)
-    parser.add_argument("--load", type=_admittance, help="common load admittance G,B in mS (default: YOUT* at tt)")
-    parser.add_argument("--source", type=_admittance, help="common source admittance G,B in mS (default: YIN* at tt)")
+    parser.add_argument("--load", type=admittance_argument, help="common load admittance G,B in mS (default: YOUT* at tt)")
+    parser.add_argument("--source", type=admittance_argument, help="common source admittance G,B in mS (default: YIN* at tt)")
     parser.add_argument("--output", help="CSV path (default runs/embed_STAGE.csv)")
     arguments = parser.parse_args(argv)
 

@@ -497,14 +497,6 @@ def sweep(core, found, corner, load, levels, folder, touchstone, stub_resistance
         return [(level, future.result()) for level, future in zip(levels, futures)]
 
 
-def _admittance(text):
-    try:
-        conductance, susceptance = (float(part) for part in text.split(","))
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not G,B in mS") from None
-    return complex(conductance, susceptance) * 1e-3
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cravel.loadpull",
                                      description="transient load-pull of the power core at 60 GHz")
@@ -519,7 +511,7 @@ def main(argv=None):
     parser.add_argument("--only", help="load-pull this set label alone")
     parser.add_argument("--sweep", nargs="+", type=float, metavar="DBM",
                         help="power sweep of --only at --load instead of a load-pull")
-    parser.add_argument("--load", type=_admittance, help="load G,B in mS for --sweep")
+    parser.add_argument("--load", type=embed.admittance_argument, help="load G,B in mS for --sweep")
     parser.add_argument("--keep", action="store_true", help="keep the waveform files")
     arguments = parser.parse_args(argv)
     command = "python3 -m cravel.loadpull " + " ".join(argv if argv is not None else sys.argv[1:])

@@ -34,10 +34,12 @@ gives 98 % at tt and 94 % at ss_cold with the pin at 0.96 V.
 Operating point of the core at ss_hot
 -------------------------------------
 
-The first Newton step of the core's operating point is singular at ss_hot, and gmin stepping is needed
-to converge. The characterisation decks start every HBT base at 0.88 V with ``.nodeset``. The sparam
-bench counts the operating points that needed help, and the row ``op_clean`` holds the typical corner to
-none.
+The first Newton step of the core's operating point is singular at ss_hot, and the first assembly
+needed gmin stepping at every corner, with the self-heating limiter seeing NaN on the way. The
+characterisation decks and the benches now start the bases, VB nodes, reference pins and collector
+feeds near their operating levels with ``.nodeset``. The sparam bench counts the operating points that
+still needed help: none at tt, ss_cold and ff_cold, five at ss_hot (the sign-off run on commit 283e182).
+The row ``op_clean`` holds the typical corner to none.
 
 The printed form of equation (4)
 --------------------------------

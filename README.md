@@ -20,7 +20,38 @@ small-signal gain and output power. Each stage is biased by its own diode-connec
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no layout is extracted yet), made by `signoff run
+signoff/cravel.toml` through `make check` on commit 283e182, whose sign-off ran for 1918 s. Mismatch
+rows ran 20 fixed-seed samples at tt.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| S21 at 60 GHz | at least 14 dB | 23.4 | 17.8 | 20.8 | 27.2 | sparam |
+| S22 at 60 GHz | at most -10 dB | -42.3 | -22.1 | -18.4 | -20.5 | sparam |
+| S11 at 60 GHz (stretch) | at most -10 dB | -25.4 | -15.0 | -19.5 | -15.3 | sparam |
+| lowest mu, 1 to 200 GHz | at least 1 | 1.005 | 1.005 | 1.005 | 1.005 | sparam |
+| transient gain, -50 dBm tone | at least 14 dB | 23.3 | 17.7 | 20.8 | 27.2 | drive |
+| compression at 4 dBm out | at most 1 dB | 0.27 | 0.68 | 0.38 | 0.22 | power |
+| OP1dB (stretch) | at least 7 dBm | 7.7 | 5.4 | 6.4 | 8.8 | power |
+| peak PAE | at least 10 % | 22.3 | 18.1 | 19.9 | 24.7 | power |
+| saturated output | | 10.7 dBm | 9.0 dBm | 9.6 dBm | 12.0 dBm | power |
+| quiescent DC power | at most 60 mW at tt | 37.6 | 34.3 | 33.5 | 40.9 | quiet |
+| undriven output after a supply step | at most 1 mV | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | quiet |
+| driver and power collector current | 6 and 24 mA | 6.0, 23.6 | 5.9, 22.4 | 5.7, 22.0 | 6.2, 24.5 | sparam |
+
+Over 20 fixed-seed mismatch samples at tt, S21 spans 23.06 to 23.57 dB and the quiescent DC power 35.0
+to 40.6 mW. The drive bench applies a -50 dBm tone, as fixed in the design review, so that the main rows read
+small-signal gain at every corner. The lock's text for those two rows still names a -25 dBm tone.
+
+The peak collector-emitter voltage at 1.26 V, ff_cold, 0 dBm available drive is 2.52 V at -20 C and
+2.36 V at 85 C, against the 3.0 V limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2
+process specification, section 3.1. Ten percent more reference current raises the average collector
+current at that drive by 2.0 % at -20 C and 2.5 % at 85 C (stress bench). The EVM row and the model's
+gain agreement wait for the behavioural model, and OP1dB misses its stretch target at ss_hot and
+ss_cold. Every open item is listed in `signoff/pending`.
+
+The power stage's embedding set was chosen by the transient load-pull in `runs/loadpull.csv`: the set
+with X2 = 11 ohm, whose YOUT* lies 10.6 mS from YL,opt at tt and 7.0 mS at ss_hot.
 
 ## Ports
 
