@@ -38,7 +38,7 @@ The first Newton step of the core's operating point is singular at ss_hot, and t
 needed gmin stepping at every corner, with the self-heating limiter seeing NaN on the way. The
 characterisation decks and the benches now start the bases, VB nodes, reference pins and collector
 feeds near their operating levels with ``.nodeset``. The sparam bench counts the operating points that
-still needed help: none at tt, ss_cold and ff_cold, five at ss_hot (the sign-off run on commit 283e182).
+still needed help: none at tt, ss_cold and ff_cold, five at ss_hot (the sign-off run on commit 801e31f).
 The row ``op_clean`` holds the typical corner to none.
 
 The printed form of equation (4)

@@ -21,7 +21,7 @@ small-signal gain and output power. Each stage is biased by its own diode-connec
 ## Results
 
 All figures are from the schematic (no layout is extracted yet), made by `signoff run
-signoff/cravel.toml` through `make check` on commit 283e182, whose sign-off ran for 1918 s. Mismatch
+signoff/cravel.toml` through `make check` on commit 801e31f, whose sign-off ran for 1643 s. Mismatch
 rows ran 20 fixed-seed samples at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
