@@ -49,7 +49,8 @@ named instead.
      - could block vce_peak
      - Base source impedance of 150 ohm at most; vce_peak judged fast at 1.26 V, -20 C and 85 C; 10 %
        more reference current may raise the current at full drive by 20 % at most.
-     - stress ``vce_peak_v`` and ``ic_drift_pct`` (row ``bias_drift``) at ff_cold, -20 C and 85 C
+     - stress ``vce_peak_v`` and ``ic_drift_pct`` (row ``bias_drift``) at ff_cold, -20 C and 85 C;
+       ``ic_drift_pct`` at every corner (row ``bias_drift_corners``)
    * - Quiet bench started from zero current when cold
      - A supply ramp from 0 V stalls self-heating HBTs at ss_cold and ff_cold and voids the run.
      - blocks undriven
