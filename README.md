@@ -47,8 +47,8 @@ The peak collector-emitter voltage at 1.26 V, ff_cold, 0 dBm available drive is 
 2.36 V at 85 C, against the 3.0 V limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2
 process specification, section 3.1. Ten percent more reference current raises the average collector
 current at that drive by 2.0 % at -20 C and 2.5 % at 85 C (stress bench), and by 2.4 to 2.6 % at
-the other corners (`signoff sim signoff/cravel.toml stress --corner tt,ss_hot,ss_cold`, run on the
-tree after commit cd40366, which adds that row). The EVM row and the model's
+the other corners (`signoff sim signoff/cravel.toml stress --corner tt,ss_hot,ss_cold` on the tree of commit be1ecdb,
+which adds that row). The EVM row and the model's
 gain agreement wait for the behavioural model, and OP1dB misses its stretch target at ss_hot and
 ss_cold. Every open item is listed in `signoff/pending`.
 
