@@ -11,7 +11,9 @@ The driver set chosen on a first core was refused once the real bias cell was in
 the largest that keeps the base's DC source impedance under 150 ohm, runs to VB, which the bias cell
 decouples, so it sat across the base at 60 GHz. The ballast now reaches DB through a 300 pH choke
 outside the core (core pin DV). The choke adds 0.6 ohm at DC and 113 ohm at 60 GHz, and U came back
-to 14.9 dB. The power stage keeps its 40 ohm ballast on PB directly, because a choke there moved the
+to 14.9 dB. These figures are U at tt from the Touchstones of ``python3 -m cravel.stage --stage driver``,
+run while designing on the core before and after the change; that table is not kept, and
+``runs/embed_driver.csv`` holds the sets of the core as it stands. The power stage keeps its 40 ohm ballast on PB directly, because a choke there moved the
 end of the capacitive-X1 branch below three times the collector wiring and no power set was kept.
 
 Collector wiring left no set to keep
@@ -21,7 +23,8 @@ With the units in rows along one side and a 20 um pin run to X2, the collector w
 (driver) and 19 pH (power stage). The rule that X2 be at least three times the collector wiring then
 lay past the end of the branch where X1 is capacitive, and every set with enough margin of k at
 ff_cold was refused. Both arrays are now two rows mirrored about one collector strap that is fed at its
-middle, with X2 placed at the strap. The estimates are 4 pH (driver) and 7 pH (power stage).
+middle, with X2 placed at the strap. The estimates are 4 pH (driver) and 7 pH (power stage), and with
+them ``make embed`` keeps driver sets from X2 = 5 to 8 ohm and power sets from 8 to 11 ohm.
 
 Bench reference source ran out of headroom
 -------------------------------------------
@@ -29,7 +32,9 @@ Bench reference source ran out of headroom
 The first PMOS mirror of the benches (200 um wide) left the triode region only above about 0.3 V, and
 with the IREF pins near 0.93 V it delivered 1.30 mA of 1.5 mA at tt and 1.07 mA at ss_cold, so the
 power stage ran at 70 % of its current there. The bench's mirror devices are now 4000 um wide, which
-gives 98 % at tt and 94 % at ss_cold with the pin at 0.96 V.
+gives 98 % at tt and 94 % at ss_cold with the pin at 0.96 V. Both sets of figures are from operating
+points of the mirror alone and of the assembly at tt and ss_cold, run while designing and not kept; the
+collector currents that stand are those of the sparam bench in the sign-off on commit 801e31f.
 
 Operating point of the core at ss_hot
 -------------------------------------
