@@ -40,8 +40,8 @@ rows ran 20 fixed-seed samples at tt.
 | driver and power collector current | 6 and 24 mA | 6.0, 23.6 | 5.9, 22.4 | 5.7, 22.0 | 6.2, 24.5 | sparam |
 
 Over 20 fixed-seed mismatch samples at tt, S21 spans 23.06 to 23.57 dB and the quiescent DC power 35.0
-to 40.6 mW. The drive bench applies a -50 dBm tone, as fixed in the design review, so that the main rows read
-small-signal gain at every corner. The lock's text for those two rows still names a -25 dBm tone.
+to 40.6 mW. The drive bench applies a -50 dBm tone, so that the main rows read small-signal gain at every
+corner.
 
 The peak collector-emitter voltage at 1.26 V, ff_cold, 0 dBm available drive is 2.52 V at -20 C and
 2.36 V at 85 C, against the 3.0 V limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2
