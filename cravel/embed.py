@@ -36,6 +36,9 @@ MAX_S22_DB = -12.0
 MIN_K_WIRING = 1.0
 MIN_X2_OVER_WIRING = 3.0
 
+# smallest cmim side of the layout rules, in um
+CMIM_MINIMUM_SIDE = 1.14
+
 
 class EmbedError(Exception):
     pass
@@ -467,6 +470,10 @@ def evaluate(found, networks, wiring=None, collector_wiring=None, load=None, sou
         inductance = components["x2"][1]
         if inductance < MIN_X2_OVER_WIRING * collector_wiring:
             reasons.append(f"X2 {inductance * 1e12:.1f} pH under 3x the collector wiring")
+    for name in ("x1", "x3"):
+        capacitance = components[name][0]
+        if 0 < capacitance and cmim_side(capacitance) < CMIM_MINIMUM_SIDE:
+            reasons.append(f"{name.upper()} cmim of {capacitance * 1e15:.1f} fF under the smallest side")
     row["reason"] = "; ".join(reasons)
     return row
 

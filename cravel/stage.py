@@ -13,8 +13,13 @@ RUNS = ROOT / "build" / "stage"
 
 CORE_PORTS = ("VCC GND IREF1 IREF2 PD TRIM1 TRIM0 DIN DX3 DX1 DB DC DE PIN PX3 PX1 PB PC PE DV").split()
 
-# wiring at about 0.5 pH per um of strap; the npn13G2 cell is 6.7 um by 7.1 um,
-# and a strap fed from one end with current drawn along it counts at half its length
+# wiring of the floorplan: straps and runs at about 0.5 pH per um; a strap fed
+# at its middle with current drawn along it counts each half at half its length,
+# the halves in parallel. DB, DC, PB and PC are top-metal pads above the middle
+# of their straps. The via stack under a pad is a 6 um square column about 10 um
+# tall (Metal2 to TopMetal2), 2.5 pH from the partial inductance of a bar,
+# 2e-7 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l). The base pad bridges on
+# TopMetal1 to the two outer base straps, about 7 um each way.
 STAGES = {
     "driver": {
         "prefix": "D",
@@ -24,8 +29,8 @@ STAGES = {
         # bias feed from the ballast: 113 ohm at 60 GHz, 0.6 ohm at DC
         "choke": 300e-12,
         "wiring": {
-            "base": 4e-12,  # 2 rows of 4 cells mirrored about the collector strap: 27 um base straps at half, 3 um pin run
-            "collector": 4e-12,  # one 27 um collector strap between the rows, fed at its middle, 3 um to X2
+            "base": 6e-12,  # two 27 um straps (1.3 pH), two 7 um bridges (1.8 pH), three stacks (2.5 pH)
+            "collector": 5e-12,  # one 27 um strap between the rows (2.5 pH with its joints), one stack (2.5 pH)
             "emitter": 3e-12,  # emitter rppd on the outer side of each row, 6 um to the ground bar
         },
     },
@@ -38,8 +43,8 @@ STAGES = {
         # below three times the collector wiring, so no set is kept
         "choke": None,
         "wiring": {
-            "base": 7e-12,  # 2 rows of 8 cells mirrored about the collector strap: 54 um base straps at half, 3 um pin run
-            "collector": 7e-12,  # one 54 um collector strap between the rows, fed at its middle, 3 um to X2
+            "base": 9e-12,  # two 54 um straps (2.7 pH), two 7 um bridges (1.8 pH), three stacks (3.5 pH), joints
+            "collector": 8e-12,  # one 54 um strap between the rows (5.5 pH with its joints), one stack (2.5 pH)
             "emitter": 3e-12,  # emitter rppd on the outer side of each row, 6 um to the ground bar
         },
     },

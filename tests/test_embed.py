@@ -153,6 +153,15 @@ def test_dc_feed_accepts_capacitive_x1_with_inductive_x2():
     assert components["x1"][0] > 0 and components["x1"][1] == 0
 
 
+def test_set_under_the_smallest_cmim_is_refused():
+    case = network([60e9], [TRANSISTOR])
+    # X1 of -1400 ohm needs about 2 fF, under the 1.14 um side; -14.6 ohm needs about 180 fF
+    tiny = embed.evaluate({"x1": -1400.0, "x2": 10.0, "x3": 170.0}, {"tt": case})
+    usual = embed.evaluate({"x1": -14.6, "x2": 10.0, "x3": 170.0}, {"tt": case})
+    assert "X1 cmim" in tiny["reason"]
+    assert "cmim" not in usual["reason"]
+
+
 def network(points, figures):
     import skrf
 
