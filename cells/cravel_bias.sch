@@ -117,7 +117,7 @@ C {lab_pin.sym} 20 170 2 0 {name=l29 sig_type=std_logic lab=VCC}
 T {PD also cuts the lift current, wide for a Ron small against RUP} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 20 260 0 0 {name=RUP
 w='1u*scale'
-l='scale>1?3.8u:5.8u'
+l='7.8u-2u*scale'
 model=rppd
 body=GND
 spiceprefix=X

@@ -185,14 +185,31 @@ def cmim_side(capacitance):
     return side
 
 
+# terminals of the embedding cmims, which name them in an extracted netlist
+CMIM_NODES = {"C_X1P": ("pin", "px1"), "C_X3P": ("pin", "px3")}
+
+
+def _is_instance(words, name):
+    if not words:
+        return False
+    if words[0].lower() in (name.lower(), "x" + name.lower()):
+        return True
+    nodes = CMIM_NODES.get(name)
+    return (nodes is not None and len(words) > 3 and words[3].lower() == "cap_cmim"
+            and tuple(word.lower() for word in words[1:3]) == nodes)
+
+
 def sized_core(text, sizes):
-    """The core netlist with the w and l of the named cmim instances replaced (sides in um)."""
+    """The core netlist with the w and l of the named cmim instances replaced (sides in um).
+
+    An extracted netlist numbers its instances, so there a cmim is found by its terminals.
+    """
     lines = text.splitlines()
     for name, side in sizes.items():
         found = False
         for index, line in enumerate(lines):
             words = line.split()
-            if not words or words[0].lower() not in (name.lower(), "x" + name.lower()):
+            if not _is_instance(words, name):
                 continue
             found = True
             end = index + 1
