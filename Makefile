@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNERS = tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists levels embed loadpull test signoff check clean
+.PHONY: all netlists extract embed loadpull crossings powerup test signoff check clean
 
 all: netlists
 
@@ -23,27 +23,64 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "a symbol of $< is missing"; rm -f $@; exit 1; }
 
+# Magic layout of the core; Magic's exit status says nothing, so the GDS is
+# removed first and must exist afterwards
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+layout: build/layout/cravel_core.gds
+
+build/layout/cravel_core.gds: layout/cravel_core.tcl layout/fix_gds.py
+	mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cravel_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
+	  status=$$?; ! grep -i 'error' build/layout/magic.log && [ $$status -eq 0 ] && [ -s $@ ] || { rm -f $@; exit 1; }
+	$(KLAYOUT_PYTHON) layout/fix_gds.py $@
+
+layout-png: doc/cravel_core_layout.png
+
+doc/cravel_core_layout.png: build/layout/cravel_core.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
+
 # embedding sets of each stage over the corners, committed
 # The driver's kept sets lie within 4 ohm of X2, so its grid is finer.
 embed: runs/embed_driver.csv runs/embed_power.csv
 
 EMBED_GRID_driver = 0 20 0.5
-EMBED_GRID_power = 0 20 1
+EMBED_GRID_power = 0 20 0.5
 
-runs/embed_%.csv: build/netlist/cravel_core.spice netlist/passives.spice cravel/stage.py cravel/embed.py
-	$(PYTHON) -m cravel.stage --stage $* --folder build/stage
-	$(PYTHON) -m cravel.embed --stage $* --x2 $(EMBED_GRID_$*)
+# Halving the power stage's 9.5 pH of base wiring takes k under 1 at ff_cold for
+# sets solved on the wiring as drawn, so its sets are solved with the wiring halved.
+EMBED_SOLVE_driver = 1
+EMBED_SOLVE_power = 0.5
+
+# the drawn core, extracted with capacitance only, as every bench sees it
+EXTRACTED = build/extracted/cravel_core.spice
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): build/layout/cravel_core.gds build/netlist/cravel_core.spice signoff/cravel_core.toml
+	signoff extract signoff/cravel_core.toml cravel_core --out build/signoff/extract -j 1
+	@[ -s $@ ] || { echo "signoff extract wrote no $@"; exit 1; }
+
+runs/embed_%.csv: $(EXTRACTED) netlist/passives.spice cravel/stage.py cravel/embed.py
+	$(PYTHON) -m cravel.stage --stage $* --core $(CURDIR)/$(EXTRACTED) --folder build/stage
+	$(PYTHON) -m cravel.embed --stage $* --x2 $(EMBED_GRID_$*) --solve-wiring $(EMBED_SOLVE_$*)
 
 # transient load-pull of the power core's kept sets at tt and ss_hot, committed
 # (4 kept sets x 2 corners x 29 loads, 2 ngspice runs at a time, about 30 minutes)
 loadpull: runs/embed_power.csv
-	$(PYTHON) -m cravel.loadpull --folder build/loadpull
+	$(PYTHON) -m cravel.loadpull --core $(CURDIR)/$(EXTRACTED) --folder build/loadpull
 
-# power sweep amplitude table, committed
-levels: benches/power_levels.spice
+# every bench once at the crossings of the specification's ranges, committed
+# (power last, 2 ngspice runs at a time)
+crossings: build/netlist/cravel_core.spice
+	$(PYTHON) -m cravel.crossings --folder build/crossings -j 2
 
-benches/power_levels.spice: cravel/benches.py
-	$(PYTHON) -m cravel.benches levels > $@
+# power-up and PD release of the whole driver at 27 C and 85 C, committed
+powerup: build/netlist/cravel_core.spice
+	$(PYTHON) -m cravel.powerup --folder build/powerup -j 2
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

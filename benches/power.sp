@@ -1,4 +1,4 @@
-* cravel power: 60 GHz power sweep from -60 to +3 dBm available
+* cravel power: 60 GHz power sweep, its held levels placed from a small-signal run and a ramp
 .include fixture.spice
 .include ../netlist/cravel_pa.spice
 
@@ -22,21 +22,11 @@ rtrim1 trim1src trim1 1k
 vtrim0 trim0src 0 {vdd}
 rtrim0 trim0src trim0 1k
 
-.include power_levels.spice
-bsource emf 0 v = v(amplitude)*sin(2*pi*60e9*time)
+* 50 ohm source: the tone's amplitude follows v(amplitude), and vstimulus drives the ac run
+bsource drive 0 v = v(amplitude)*sin(2*pi*60e9*time)
+vstimulus drive emf dc 0 ac 1
 rsource emf rfin 50
 rload rfout 0 50
 
-.tran 0.25p {sweep_stop} 0 0.25p
-
-.control
-save v(emf) v(rfout) v(rfin) v(vccdut) i(vammvcc) i(vammref1) i(vammref2)
-run
-let idc = i(vammvcc) + i(vammref1) + i(vammref2)
-let pdc = v(vccdut)*idc
-let pin = v(rfin)*(v(emf) - v(rfin))/50
-set wr_singlescale
-set wr_vecnames
-wrdata power.txt v(emf) v(rfout) pdc idc pin
-.endc
+* cravel.power adds the amplitude source and the analysis of each run here
 .end

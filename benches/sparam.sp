@@ -36,12 +36,23 @@ sp lin 200 1e9 200e9
 meas sp s21_db find vdb(s_2_1) at=60e9
 meas sp s22_db find vdb(s_2_2) at=60e9
 meas sp s11_db find vdb(s_1_1) at=60e9
-let mu_min = vecmin(edwards(s_1_1, s_1_2, s_2_1, s_2_2))
-let lowest = vecmin(edwards(s_2_2, s_2_1, s_1_2, s_1_1))
-if lowest < mu_min
-  let mu_min = lowest
-end
+let mu_load = edwards(s_1_1, s_1_2, s_2_1, s_2_2)
+let mu_source = edwards(s_2_2, s_2_1, s_1_2, s_1_1)
+let mu = mu_load + (mu_source - mu_load)*(mu_source lt mu_load)
+let mu_min = vecmin(mu)
+let ghz = real(frequency)/1e9
+let mu_min_ghz = vecmax(ghz*(mu le mu_min))
 print mu_min
+print mu_min_ghz
+
+* lowest mu from 20 GHz up
+* Below 2 GHz the shunt stubs make both ports nearly lossless, so mu_min is
+* set there and hides the margin in band.
+let mu_above = mu + 1e6*(ghz lt 20)
+let mu_min_above_20ghz = vecmin(mu_above)
+let mu_min_above_20ghz_ghz = vecmax(ghz*(mu_above le mu_min_above_20ghz))
+print mu_min_above_20ghz
+print mu_min_above_20ghz_ghz
 
 * wiring inductance halved, doubled, and 5 pH more on the emitters
 * Each sp run makes a new plot, so the lowest mu so far is kept in a variable.

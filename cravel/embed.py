@@ -496,13 +496,15 @@ def read_stage(path):
 
 
 def table(stage, folder, x2_values, load=None, source=None, k=TARGET_K, corners=CORNERS,
-          solve_corner=SOLVE_CORNER, collector_wiring=None):
-    """Solves the sets on solve_corner and evaluates each at every corner; returns rows."""
+          solve_corner=SOLVE_CORNER, collector_wiring=None, solve_scale=1.0):
+    """Solves the sets on solve_corner, with the wiring at solve_scale, and evaluates each
+    at every corner with the wiring as drawn; returns rows."""
     factors = {corner: CAP_FACTOR[kit.corner(corner)["cap"]] for corner in corners}
     networks = {corner: read_stage(touchstone(folder, stage, corner)) for corner in corners}
     wiring = {(corner, scale): read_stage(touchstone(folder, stage, corner, scale))
               for corner in corners for scale in WIRING_SCALES}
-    transistor = networks[solve_corner].y[pick(networks[solve_corner])]
+    solved = networks[solve_corner] if solve_scale == 1.0 else wiring[(solve_corner, solve_scale)]
+    transistor = solved.y[pick(solved)]
     rows = []
     for found in sweep(transistor, x2_values, k):
         ideal = lossless(transistor, found["x1"], found["x2"], found["x3"])
@@ -570,6 +572,8 @@ def main(argv=None):
     parser.add_argument("--x2", nargs=3, type=float, default=(-40.0, 120.0, 2.0), metavar=("FIRST", "LAST", "STEP"),
                         help="X2 grid in ohm")
     parser.add_argument("--k", type=float, default=TARGET_K)
+    parser.add_argument("--solve-wiring", type=float, default=1.0, choices=(1.0,) + WIRING_SCALES,
+                        help="wiring scale of the Touchstone that the sets are solved on")
     parser.add_argument("--load", type=admittance_argument, help="common load admittance G,B in mS (default: YOUT* at tt)")
     parser.add_argument("--source", type=admittance_argument, help="common source admittance G,B in mS (default: YIN* at tt)")
     parser.add_argument("--output", help="CSV path (default runs/embed_STAGE.csv)")
@@ -598,7 +602,7 @@ def main(argv=None):
 
         wiring = stage.STAGES[arguments.stage]["wiring"]["collector"]
         rows = table(arguments.stage, arguments.folder, x2_values, arguments.load, arguments.source,
-                     arguments.k, collector_wiring=wiring)
+                     arguments.k, collector_wiring=wiring, solve_scale=arguments.solve_wiring)
     except (EmbedError, kit.SimulationError) as error:
         print(f"embed: {error}", file=sys.stderr)
         return 2

@@ -120,6 +120,29 @@ def gain_at_output(output_dbm, gain_db, target_dbm):
     raise MeasureError(f"the output never reaches {target_dbm:g} dBm (highest {output_dbm.max():.2f} dBm)")
 
 
+def first_rise(values, target):
+    """Index of the first value that reaches target from below: values[index - 1] < target <= values[index]."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 2:
+        raise MeasureError("a crossing needs at least two values")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    for index in range(1, values.size):
+        if values[index - 1] < target <= values[index]:
+            return index
+    raise MeasureError(f"the values never reach {target:g} from below (from {values[0]:.3g} to {values.max():.3g})")
+
+
+def first_crossing(x, values, target):
+    """x where values first reach target from below, interpolated linearly."""
+    x = np.asarray(x, float)
+    index = first_rise(values, target)
+    if x.shape != np.shape(values) or not np.all(np.isfinite(x)):
+        raise MeasureError("a crossing needs one finite x for each value")
+    low, high = values[index - 1], values[index]
+    return float(x[index - 1] + (target - low) / (high - low) * (x[index] - x[index - 1]))
+
+
 def compression_at(output_dbm, gain_db, target_dbm, reference_db):
     """Gain compression in dB, against the small-signal gain, where the output reaches target_dbm."""
     return reference_db - gain_at_output(output_dbm, gain_db, target_dbm)

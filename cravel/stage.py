@@ -13,13 +13,14 @@ RUNS = ROOT / "build" / "stage"
 
 CORE_PORTS = ("VCC GND IREF1 IREF2 PD TRIM1 TRIM0 DIN DX3 DX1 DB DC DE PIN PX3 PX1 PB PC PE DV").split()
 
-# wiring of the floorplan: straps and runs at about 0.5 pH per um; a strap fed
-# at its middle with current drawn along it counts each half at half its length,
-# the halves in parallel. DB, DC, PB and PC are top-metal pads above the middle
-# of their straps. The via stack under a pad is a 6 um square column about 10 um
-# tall (Metal2 to TopMetal2), 2.5 pH from the partial inductance of a bar,
-# 2e-7 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l). The base pad bridges on
-# TopMetal1 to the two outer base straps, about 7 um each way.
+# wiring of the drawn core, from its straps, bars and stacks at about 0.5 pH
+# per um. A strap fed at its middle with current drawn along it counts each half
+# at half its length, the halves in parallel; one fed from an end counts at half
+# its length. DB, DC, PB and PC are TopMetal2 pads above their straps. Each row's
+# emitter bar has its own pad at its middle, and the two pads of an array are
+# joined to ground outside the core, each through about 2.5 pH of via stack
+# (a 6 um square column 10 um tall, from the partial inductance of a bar,
+# 2e-7 l (ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l)).
 STAGES = {
     "driver": {
         "prefix": "D",
@@ -29,9 +30,9 @@ STAGES = {
         # bias feed from the ballast: 113 ohm at 60 GHz, 0.6 ohm at DC
         "choke": 300e-12,
         "wiring": {
-            "base": 6e-12,  # two 27 um straps (1.3 pH), two 7 um bridges (1.8 pH), three stacks (2.5 pH)
-            "collector": 5e-12,  # one 27 um strap between the rows (2.5 pH with its joints), one stack (2.5 pH)
-            "emitter": 3e-12,  # emitter rppd on the outer side of each row, 6 um to the ground bar
+            "base": 6e-12,  # two 35 um Metal5 straps fed at the input end, 14 um join bar, 3 um stack
+            "collector": 2.5e-12,  # 31 um TopMetal1 strap fed at its middle (1.9 pH), 8 TopVia2 to the pad
+            "emitter": 2.5e-12,  # two 30 um bars fed at their middles (0.9 pH), unit stacks, two ground stacks
         },
     },
     "power": {
@@ -43,9 +44,9 @@ STAGES = {
         # below three times the collector wiring, so no set is kept
         "choke": None,
         "wiring": {
-            "base": 9e-12,  # two 54 um straps (2.7 pH), two 7 um bridges (1.8 pH), three stacks (3.5 pH), joints
-            "collector": 8e-12,  # one 54 um strap between the rows (5.5 pH with its joints), one stack (2.5 pH)
-            "emitter": 3e-12,  # emitter rppd on the outer side of each row, 6 um to the ground bar
+            "base": 9.5e-12,  # two 62 um Metal5 straps fed at the input end, 14 um join bar, 3 um stack
+            "collector": 4e-12,  # 58 um TopMetal1 strap fed at its middle (3.6 pH), 8 TopVia2 to the pad
+            "emitter": 3e-12,  # two 57 um bars fed at their middles (1.8 pH), unit stacks, two ground stacks
         },
     },
 }

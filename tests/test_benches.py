@@ -1,9 +1,11 @@
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from cravel import benches, measure
+from cravel import benches, measure, power
 
 F0 = benches.FREQUENCY
 
@@ -37,54 +39,193 @@ def test_drive_gain_of_a_known_pair(tmp_path, capsys):
     assert found["gain_settle_db"] < 0.01
 
 
-def compressed(amplitude, gain, saturation):
+GAIN = 10.0
+SATURATION = 1.2
+
+
+def compressed(amplitude, gain=GAIN, saturation=SATURATION):
     return saturation * np.tanh(gain * amplitude / saturation)
 
 
-def test_power_sweep_of_a_known_curve(tmp_path, capsys, monkeypatch):
-    monkeypatch.setattr(benches, "LEVELS_FILE", tmp_path / "levels.spice")
-    (tmp_path / "levels.spice").write_text(benches.levels_text())
-    stop = benches.schedule()[-1][1]
+def transducer_gain(power):
+    # the envelope is compressed and the carrier stays a sine: Pout / Pavail = 4 (B / A)^2
+    source = measure.amplitude_for(power)
+    return 10 * math.log10(4 * (compressed(source) / source) ** 2)
+
+
+# the known curve: 26.02 dB small-signal, 4 dBm out at -21.47 dBm in, OP1dB at -18.70 dBm in
+SMALL = 20 * math.log10(GAIN) + 10 * math.log10(4)
+INPUTS = np.linspace(-40, 0, 40001)
+GAINS = np.array([transducer_gain(level) for level in INPUTS])
+AT_FOUR = float(np.interp(4.0, INPUTS + GAINS, INPUTS))
+AT_ONE = float(INPUTS[np.argmax(SMALL - GAINS >= 1)])
+
+
+def sweep_file(path, levels, settle=0.0, current_settle=0.0):
+    stop = levels[-1].stop
     time = np.linspace(0, stop, round(stop * F0 * 16) + 1)
     amplitude = np.zeros_like(time)
-    for start, stop, power in benches.schedule():
-        amplitude[(time >= start) & (time < stop)] = measure.amplitude_for(power)
-    gain = 10.0
-    saturation = 1.2
+    tail = np.zeros_like(time)
+    for level in levels:
+        inside = (time >= level.start) & (time < level.stop)
+        amplitude[inside] = measure.amplitude_for(level.dbm)
+        if level.held:
+            tail[inside] = np.exp(-(time[inside] - level.start) / 4.9e-9)
     carrier = np.sin(2 * np.pi * F0 * time)
-    write_table(tmp_path / "power.txt", {
-        "time": time, "v(emf)": amplitude * carrier, "v(rfout)": compressed(amplitude, gain, saturation) * carrier,
-        "pdc": np.full_like(time, 0.040), "idc": np.full_like(time, 0.033), "pin": np.zeros_like(time)})
-    benches.power(tmp_path)
+    write_table(path, {
+        "time": time, "v(emf)": amplitude * carrier,
+        "v(rfout)": compressed(amplitude) * (1 + settle * tail) * carrier,
+        "pdc": np.full_like(time, 0.040), "idc": 0.033 * (1 + current_settle * tail), "pin": np.zeros_like(time)})
+
+
+def test_power_sweep_of_a_known_curve(tmp_path, capsys):
+    held = benches.place_levels(AT_FOUR, AT_ONE)
+    levels = benches.sweep_schedule(held)
+    sweep_file(tmp_path / "power.txt", levels)
+    benches.power(tmp_path, levels)
     found = figures(capsys)
 
-    # the envelope is compressed and the carrier stays a sine: Pout / Pavail = 4 (B / A)^2
-    def expected_gain(power):
-        source = measure.amplitude_for(power)
-        return 10 * math.log10(4 * (compressed(source, gain, saturation) / source) ** 2)
-
-    assert found["gain_ss_db"] == pytest.approx(expected_gain(-60), abs=0.01)
-    assert found["gain_ss_db"] == pytest.approx(20 * math.log10(gain) + 6.02, abs=0.02)
+    assert found["gain_ss_db"] == pytest.approx(transducer_gain(-60), abs=0.01)
+    assert found["gain_ss_db"] == pytest.approx(SMALL, abs=0.02)
     assert found["gain_second_delta_db"] < 0.01
     assert found["settle_gain_db"] < 0.01 and found["settle_current_pct"] < 0.01
     assert found["dc_power_quiescent_mw"] == pytest.approx(40.0)
-    levels = np.linspace(-40, 0, 4001)
-    gains = np.array([expected_gain(level) for level in levels])
-    outputs = levels + gains
-    reference = expected_gain(-60)
-    at_four = np.interp(4.0, outputs, gains)
-    assert found["compression_db"] == pytest.approx(reference - at_four, abs=0.03)
+    reference = transducer_gain(-60)
+    at_four = np.interp(4.0, INPUTS + GAINS, GAINS)
+    assert found["compression_db"] == pytest.approx(reference - at_four, abs=0.02)
     # linear interpolation of 16 points a period scales the power of a sine by sinc(1/16)^4
-    first = np.argmax(reference - gains >= 1)
-    sampled = outputs[first] + 40 * math.log10(np.sinc(1 / 16))
+    first = np.argmax(reference - GAINS >= 1)
+    sampled = INPUTS[first] + GAINS[first] + 40 * math.log10(np.sinc(1 / 16))
     assert found["op1db_dbm"] == pytest.approx(sampled, abs=0.03)
+    assert found["step_4dbm_db"] == pytest.approx(0.5)
+    assert found["step_op1db_db"] == pytest.approx(0.5)
+    assert found["psat_dbm"] == pytest.approx(measure.dbm(SATURATION ** 2 / 100) + 40 * math.log10(np.sinc(1 / 16)),
+                                              abs=0.02)
 
 
-def test_power_refuses_a_stale_level_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(benches, "LEVELS_FILE", tmp_path / "levels.spice")
-    (tmp_path / "levels.spice").write_text("* an old table\n")
-    with pytest.raises(measure.MeasureError, match="make levels"):
+def test_settle_windows_lie_5_ns_apart(tmp_path, capsys):
+    levels = benches.sweep_schedule(benches.place_levels(AT_FOUR, AT_ONE))
+    sweep_file(tmp_path / "power.txt", levels, settle=0.05, current_settle=0.1)
+    benches.power(tmp_path, levels)
+    found = figures(capsys)
+    # windows centred 9.75 and 4.25 ns into a level held 10 ns
+    late, early = math.exp(-9.75 / 4.9), math.exp(-4.25 / 4.9)
+    assert found["settle_gain_db"] == pytest.approx(20 * math.log10((1 + 0.05 * early) / (1 + 0.05 * late)), rel=0.03)
+    assert found["settle_current_pct"] == pytest.approx(100 * (1 - (1 + 0.1 * late) / (1 + 0.1 * early)), rel=0.03)
+
+
+def test_points_outside_the_held_levels_fail_their_step(tmp_path, capsys):
+    # held well below both points: they fall among the short levels
+    levels = benches.sweep_schedule([-30.0, -29.5, -29.0, -28.5, -28.0, -27.5])
+    sweep_file(tmp_path / "power.txt", levels)
+    benches.power(tmp_path, levels)
+    text = capsys.readouterr().out
+    assert "step_4dbm_db = nan (4 dBm out lies between" in text
+    assert "step_op1db_db = nan (OP1dB lies between" in text
+
+
+def test_held_levels_above_both_points_fail_their_step(tmp_path, capsys):
+    levels = benches.sweep_schedule([AT_ONE + 1, AT_ONE + 1.5, AT_ONE + 2])
+    sweep_file(tmp_path / "power.txt", levels)
+    benches.power(tmp_path, levels)
+    text = capsys.readouterr().out
+    assert "step_4dbm_db = nan" in text and "step_op1db_db = nan" in text
+
+
+def test_sweep_that_never_compresses_fails_its_step(tmp_path, capsys):
+    levels = [level for level in benches.sweep_schedule([-45.0, -44.5, -44.0]) if level.dbm < -40]
+    sweep_file(tmp_path / "power.txt", levels)
+    benches.power(tmp_path, levels)
+    text = capsys.readouterr().out
+    assert "step_4dbm_db = nan" in text and "compression_db = nan" in text and "op1db_dbm = nan" in text
+
+
+def test_placement_brackets_each_point():
+    assert benches.place_levels(-19.0, -14.6) == [-19.5, -19.0, -18.5, -15.1, -14.6, -14.1]
+    # points 0.8 dB apart share one run of levels
+    assert benches.place_levels(-13.0, -12.2) == [-13.6, -13.1, -12.6, -12.1, -11.6]
+    # the order of the two points does not matter
+    assert benches.place_levels(-12.2, -13.0) == benches.place_levels(-13.0, -12.2)
+
+
+def test_schedule_holds_its_levels_in_order():
+    levels = benches.sweep_schedule([-14.1, -19.5, -19.0])
+    assert [level.dbm for level in levels[:5]] == [-60, -50, -19.5, -19.0, -14.1]
+    assert [level.held for level in levels[:5]] == [False, False, True, True, True]
+    assert all(level.stop - level.start >= 10e-9 for level in levels if level.held)
+    assert levels[-1].dbm == 3.0 and levels[5].dbm >= -13.1
+    assert all(later.start == earlier.stop for earlier, later in zip(levels, levels[1:]))
+    with pytest.raises(measure.MeasureError, match="more than"):
+        benches.sweep_schedule([-20 + 0.5 * index for index in range(9)])
+    with pytest.raises(measure.MeasureError, match="below the small-signal reference"):
+        benches.sweep_schedule([-55.0])
+
+
+def ramp_file(path, gain_db, delay=0.0):
+    points, start, stop = benches.ramp_plan(gain_db)
+    time = np.linspace(0, stop, round(stop * F0 * 32) + 1)
+    moments, amplitudes = zip(*points)
+    amplitude = np.interp(time, moments, amplitudes)
+    late = np.interp(time - delay, moments, amplitudes)
+    write_table(path, {"time": time, "v(emf)": amplitude * np.sin(2 * np.pi * F0 * time),
+                       "v(rfout)": compressed(late) * np.sin(2 * np.pi * F0 * (time - delay))})
+    return start, stop
+
+
+def test_ramp_finds_both_points(tmp_path):
+    assert AT_FOUR == pytest.approx(-21.47, abs=0.01)
+    assert AT_ONE == pytest.approx(-18.70, abs=0.01)
+    start, stop = ramp_file(tmp_path / "ramp.txt", SMALL)
+    table = measure.read_table(tmp_path / "ramp.txt", ["v(emf)", "v(rfout)"])
+    at_four, at_one = benches.ramp_points_of_interest(table, start, stop)
+    assert at_four == pytest.approx(AT_FOUR, abs=0.03)
+    assert at_one == pytest.approx(AT_ONE, abs=0.03)
+
+
+def test_ramp_reads_past_the_drivers_group_delay(tmp_path):
+    start, stop = ramp_file(tmp_path / "ramp.txt", SMALL, delay=56e-12)
+    table = measure.read_table(tmp_path / "ramp.txt", ["v(emf)", "v(rfout)"])
+    at_four, at_one = benches.ramp_points_of_interest(table, start, stop, delay=56e-12)
+    assert at_four == pytest.approx(AT_FOUR, abs=0.03)
+    assert at_one == pytest.approx(AT_ONE, abs=0.03)
+    # read without the delay, 0.11 dB of gain goes missing and OP1dB moves 0.46 dB on this gentle curve
+    _, early = benches.ramp_points_of_interest(table, start, stop)
+    assert AT_ONE - early == pytest.approx(0.46, abs=0.05)
+
+
+def test_ramp_that_never_compresses_fails(tmp_path):
+    # a plan made for 20 dB too little gain stops far below both points
+    start, stop = ramp_file(tmp_path / "ramp.txt", SMALL + 20)
+    table = measure.read_table(tmp_path / "ramp.txt", ["v(emf)", "v(rfout)"])
+    with pytest.raises(measure.MeasureError, match="never reach"):
+        benches.ramp_points_of_interest(table, start, stop)
+
+
+def test_schedule_file_round_trip(tmp_path):
+    levels = benches.sweep_schedule([-19.5, -19.0])
+    benches.write_schedule(tmp_path / "levels.txt", levels)
+    again = benches.read_schedule(tmp_path / "levels.txt")
+    assert [(level.dbm, level.held) for level in again] == [(level.dbm, level.held) for level in levels]
+    assert again[-1].stop == pytest.approx(levels[-1].stop)
+
+
+@pytest.mark.parametrize("text", ["", "start stop\n", "start_ns stop_ns available_dbm held\n0 2.5 -60 0\n2.5 5 -50 0\n5 x -19 1\n",
+                                  "start_ns stop_ns available_dbm held\n0 2.5 -60 0\n2.5 5 -50 0\n5 15 -19 2\n",
+                                  "start_ns stop_ns available_dbm held\n0 2.5 -60 0\n"])
+def test_garbled_schedule_fails(tmp_path, text):
+    (tmp_path / "levels.txt").write_text(text)
+    with pytest.raises(measure.MeasureError):
+        benches.read_schedule(tmp_path / "levels.txt")
+
+
+def test_power_without_its_schedule_or_reference_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no level schedule"):
         benches.power(tmp_path)
+    levels = benches.sweep_schedule([-19.5, -19.0])
+    with pytest.raises(measure.MeasureError, match="reference"):
+        benches.power(tmp_path, levels[1:])
+    with pytest.raises(measure.MeasureError, match="holds no level"):
+        benches.power(tmp_path, [level._replace(held=False) for level in levels])
 
 
 def stress_file(path, driver, power):
@@ -124,3 +265,41 @@ def test_operating_point_log(tmp_path, capsys):
     (tmp_path / "run.log").write_text("Error: no such vector\n")
     with pytest.raises(measure.MeasureError, match="no analysis"):
         benches.operating_point(tmp_path)
+
+
+def test_power_deck_takes_the_signoff_header_and_cells():
+    text = power.deck("/run/header.spice", "/run/cells.spice", "vamplitude amplitude 0 0", "op")
+    lines = text.splitlines()
+    assert lines[0].startswith("* cravel power")
+    assert lines[1:3] == [".include /run/header.spice", ".include /run/cells.spice"]
+    included = [line.split()[1] for line in lines[3:] if line.startswith(".include")]
+    assert included and all(Path(name).is_absolute() and Path(name).is_file() for name in included)
+    assert lines[-6:] == ["vamplitude amplitude 0 0", ".control", "set num_threads=1", "op", ".endc", ".end"]
+
+
+@pytest.mark.parametrize("log", ["Error on line 78 or its substitute:\n",
+                                 "doAnalyses: TRAN:  Timestep too small; time = 1.2e-08\n",
+                                 "run simulation(s) aborted\n"])
+def test_failed_simulation_log_raises(log):
+    with pytest.raises(power.SimulationError):
+        power.check_log("Circuit: * cravel power\n" + log, "sweep.log")
+
+
+def test_clean_simulation_log_passes():
+    power.check_log("Circuit: * cravel power\nDoing analysis at TEMP = 85\nNo. of Data Rows : 3\n", "sweep.log")
+
+
+def test_failing_ngspice_raises(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text("#!/bin/sh\necho 'Error: unknown subckt: cravel_pa'\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    with pytest.raises(power.SimulationError, match="exited with 1"):
+        power.simulate(tmp_path, "smallsignal", "* title\n.end\n")
+
+
+def test_power_command_needs_the_signoff_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert power.main() == 2
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err

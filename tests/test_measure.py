@@ -94,6 +94,35 @@ def test_garbled_sweep_fails():
         measure.compression_at([0.0, math.nan], [20.0, 19.0], 0.0, 20.0)
 
 
+def test_first_crossing_of_a_known_line():
+    # y = 2x + 1 reaches 4 at x = 1.5, between the second and third points
+    x = [0.0, 1.0, 2.0, 3.0]
+    y = [1.0, 3.0, 5.0, 7.0]
+    assert measure.first_rise(y, 4.0) == 2
+    assert measure.first_crossing(x, y, 4.0) == pytest.approx(1.5)
+    assert measure.first_crossing(x, y, 3.0) == pytest.approx(1.0)
+
+
+def test_first_crossing_takes_the_first_of_two():
+    x = [0.0, 1.0, 2.0, 3.0, 4.0]
+    y = [0.0, 2.0, 0.0, 0.5, 3.0]
+    assert measure.first_crossing(x, y, 1.0) == pytest.approx(0.5)
+    assert measure.first_crossing(x[::-1], y, 1.0) == pytest.approx(3.5)
+
+
+def test_falling_or_short_values_have_no_crossing():
+    with pytest.raises(measure.MeasureError, match="never reach"):
+        measure.first_rise([3.0, 2.0, 1.0], 2.5)
+    with pytest.raises(measure.MeasureError, match="never reach"):
+        measure.first_rise([0.0, 0.5], 1.0)
+    with pytest.raises(measure.MeasureError, match="at least two"):
+        measure.first_rise([0.0], 0.0)
+    with pytest.raises(measure.MeasureError, match="not finite"):
+        measure.first_rise([0.0, math.nan, 2.0], 1.0)
+    with pytest.raises(measure.MeasureError, match="one finite x"):
+        measure.first_crossing([0.0, 1.0], [0.0, 1.0, 2.0], 0.5)
+
+
 def test_power_added_efficiency_subtracts_the_input():
     assert measure.power_added_efficiency(0.010, 0.001, 0.045) == pytest.approx(20.0)
     assert measure.power_added_efficiency(0.010, 0.0, 0.045) == pytest.approx(22.222, rel=1e-4)
