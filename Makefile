@@ -75,23 +75,28 @@ loadpull: runs/embed_power.csv
 
 # every bench once at the crossings of the specification's ranges, committed
 # (power last, 2 ngspice runs at a time)
-crossings: build/netlist/cravel_core.spice
-	$(PYTHON) -m cravel.crossings --folder build/crossings -j 2
+crossings: $(EXTRACTED)
+	$(PYTHON) -m cravel.crossings --core $(CURDIR)/$(EXTRACTED) --folder build/crossings -j 2
 
 # power-up and PD release of the whole driver at 27 C and 85 C, committed
-powerup: build/netlist/cravel_core.spice
-	$(PYTHON) -m cravel.powerup --folder build/powerup -j 2
+powerup: $(EXTRACTED)
+	$(PYTHON) -m cravel.powerup --core $(CURDIR)/$(EXTRACTED) --folder build/powerup -j 2
 
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/cravel.toml
+# the drawn core first (DRC, LVS, extraction, its own row), then every row of
+# the whole driver on the extracted core
+CONFIGS = signoff/cravel_core.toml signoff/cravel.toml
 
-check: netlists
+signoff: netlists layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+check: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"; cat signoff/pending
-	@start=$$(date +%s); signoff run signoff/cravel.toml; status=$$?; \
+	@start=$$(date +%s); status=0; \
+	  for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	  echo "signoff wall time: $$(( $$(date +%s) - start )) s"; exit $$status
 
 clean:

@@ -74,8 +74,8 @@ T {because 12.5 ohm on the base would cost 4 dB of U. The power ballast loads PB
 T {embedding capacitors, sizes set by the stage solution} -500 350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 450 0 0 {name=C_X1D
 model=cap_cmim
-w=14.12u
-l=14.12u
+w=8.01u
+l=8.01u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} -400 420 0 0 {name=l38 sig_type=std_logic lab=DIN}
@@ -90,8 +90,8 @@ C {lab_pin.sym} -250 420 0 0 {name=l40 sig_type=std_logic lab=DIN}
 C {lab_pin.sym} -250 480 0 0 {name=l41 sig_type=std_logic lab=DX3}
 C {sg13g2_pr/cap_cmim.sym} -100 450 0 0 {name=C_X1P
 model=cap_cmim
-w=8.0u
-l=8.0u
+w=13.61u
+l=13.61u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} -100 420 0 0 {name=l42 sig_type=std_logic lab=PIN}
@@ -104,7 +104,7 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 50 420 0 0 {name=l44 sig_type=std_logic lab=PIN}
 C {lab_pin.sym} 50 480 0 0 {name=l45 sig_type=std_logic lab=PX3}
-T {X1D 301 fF, X1 of the driver set X2 = 6 ohm; X1P 98 fF, X1 of the power set X2 = 11 ohm} -400 510 0 0 0.2 0.2 {}
+T {X1D 98 fF, X1 of the driver set X2 = 6.5 ohm; X1P 280 fF, X1 of the power set X2 = 8.5 ohm} -400 510 0 0 0.2 0.2 {}
 T {X3D and X3P 500 fF, the DC blocks of X3, whose inductors lie outside} -400 525 0 0 0.2 0.2 {}
 T {driver, 8 units at 0.75 mA, one instance each for its own mismatch draw} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=QD1

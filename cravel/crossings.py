@@ -331,7 +331,8 @@ def main(arguments=None):
     merged = sorted(kept + table, key=lambda row: position.get((row[0], row[7]), len(position)))
     command = "make crossings (python3 -m cravel.crossings)"
     if core.resolve() != CORE.resolve():
-        command += f" on the core netlist {options.core}"
+        shown = core.resolve().relative_to(ROOT) if core.resolve().is_relative_to(ROOT) else core
+        command += f" on the core netlist {shown}"
     write(options.output, merged, command)
 
     failed = [row for row in table if row[12] == "failed"]

@@ -73,7 +73,8 @@ named instead.
      - blocks stability
      - Wiring inductance of every strap and pin run stays in the assembly; the solver reads it, keeps
        X2 of at least three times the collector wiring, and checks k with the wiring halved and doubled.
-       Each array is two rows mirrored about one collector strap, so the wiring is 4 and 7 pH.
+       Each array is two rows mirrored about one collector strap fed at its middle, so the drawn
+       collector wiring is 2.5 pH (driver) and 4 pH (power stage).
      - solver tables; sparam ``mu_min_wiring`` (row ``stability_wiring``)
    * - Node with no DC path
      - A capacitive X1 behind a series DC block leaves a node that touches only capacitors.
@@ -90,7 +91,68 @@ named instead.
      - Levels of 2.5 ns read after 2 ns miss about a quarter of the bias shift when its time constant
        is 1.7 ns, so 1.2 dB of settled compression can read 0.97 dB.
      - could pass the compression row falsely
-     - Levels from 10 dB below the input 1 dB point upwards are held 10 ns, and the last two 0.5 ns
-       windows of each must agree.
+     - The levels that bear on compression and OP1dB are held 10 ns, and the last 0.5 ns window of
+       each must agree with the window that ends 5 ns earlier.
      - power ``settle_gain_db`` and ``settle_current_pct`` (rows ``power_settle_gain`` and
        ``power_settle_current``)
+   * - Power sweep interpolated across 3 dB
+     - The sweep's levels at -14 and -11 dBm in put both the 4 dBm output point and OP1dB at ss_hot
+       inside one 3 dB step.
+     - could misread compression and OP1dB
+     - The power bench places its held levels at run time from a 60 GHz ac run and a short amplitude
+       ramp, three levels 0.5 dB apart across each point.
+     - power ``step_4dbm_db`` and ``step_op1db_db`` (rows ``power_step_4dbm`` and
+       ``power_step_op1db``, at most 0.5 dB)
+   * - Power sweep sets the sign-off's wall time
+     - One 240 ns transient took 1812 s at ss_hot.
+     - costs the CI budget
+     - Six held levels of 10 ns, short levels elsewhere, about 81 ns at ss_hot.
+     - the wall time that ``.ci/run`` prints; the power bench's run time in the sign-off's logs
+   * - Settle windows too close for the thermal time constant
+     - The unit's thermal time constant is 4.9 ns, and windows 0.5 ns apart see a tenth of a slow tail.
+     - could pass the compression row falsely
+     - The settle rows compare 0.5 ns windows 5 ns apart, limits unchanged.
+     - rows ``power_settle_gain`` and ``power_settle_current``
+   * - Lowest mu read below 2 GHz
+     - The stubs make both ports nearly lossless below 2 GHz, so mu_min reads 1.005 and hides the
+       margin in band.
+     - hides stability margin
+     - The sparam bench also prints the lowest mu above 20 GHz and the frequency of each minimum.
+     - sparam ``mu_min_above_20ghz``, ``mu_min_ghz`` and ``mu_min_above_20ghz_ghz``
+   * - Compression judged at nominal bias only
+     - Over 20 mismatch samples at tt the power stage's current spans 20.9 to 26.3 mA.
+     - could hide a compression miss
+     - The power bench is run at ss_hot over the 20 mismatch seeds, outside CI.
+     - ``runs/mismatch_power.csv``
+   * - A drawn collector pin run leaves no set (DR12)
+     - A pin at the core's edge adds about 6 pH of collector wiring, past what X2's branch allows.
+     - blocks the layout
+     - DB, DC, PB and PC are TopMetal2 pads above their straps; the floorplan's runs went into the
+       wiring estimates and the solver and load-pull were rerun before drawing, then again on the
+       extracted core.
+     - ``runs/embed_driver.csv``, ``runs/embed_power.csv``, ``runs/loadpull.csv``
+   * - A fault planted in the schematic no longer reaches the simulation (DR13)
+     - Once the layout key is set, every bench simulates the extraction of the GDS.
+     - the model's circuit fault would not be caught
+     - A fault inside the core is made in the layout script and the schematic, rebuilt by
+       ``make layout netlists``; the X3 fault patches the assembly, which both views share.
+     - faults ``x3_dc_block`` and ``x3_dc_block_power``; the ballast fault is pending
+       (``ballast_fault``)
+   * - The ballast fault cannot fail the EVM (DR14)
+     - The EVM is taken at a back-off from the model's own OP1dB, so a softer compression moves it by
+       about 3 dB.
+     - no circuit fault fails a model row
+     - A project row holds the model's OP1dB at ss_hot, and the ballast fault is aimed at it.
+     - pending (``model``, ``ballast_fault``)
+   * - CI budget past 30 minutes; the model cannot run in 10 (DR15)
+     - About 225 CPU minutes at the plan's targets before the extraction slows anything.
+     - costs the CI budget
+     - The power sweep holds 6 levels, settle windows 5 ns apart; the model's block runs are planned
+       the same way.
+     - the wall time that ``.ci/run`` prints; the model is pending (``model``)
+   * - The EVM cannot be honest and met as defined (DR16)
+     - The driver's 56 ps of group delay gives -14.3 dB after one complex gain.
+     - the EVM row would claim more than it measures
+     - The EVM follows the transmit modulation accuracy test of the IEEE 802.11 OFDM PHYs, and a flat
+       EVM after one gain and one delay is printed beside it.
+     - pending (``model``)

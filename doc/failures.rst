@@ -52,3 +52,51 @@ The printed form of equation (4)
 Equation (4) of the Gmax-core paper (Section III.B) has (Y11Z1 + Y22M) in its numerator, where a nodal
 solution of the embedded two-port gives (Y22Z1 + Y11M). The solver uses the nodal form, and its test
 against the nodal solution fails on the printed one.
+
+Power set past the end of its branch
+------------------------------------
+
+With the floorplan's pads and via stacks in the wiring estimates (5 pH on the driver's collector,
+8 pH on the power stage's), the power set of the first cut, X2 = 11 ohm, fell past the end of the
+branch where X1 is capacitive: X1 needed a 2 fF cmim, under the smallest the layout rules allow, and
+X3 an open circuit. The solver kept it because nothing refused a set for its part sizes. It now
+refuses a set whose cmim is under the smallest side, and the power stage's grid is 0.5 ohm. On the
+schematic the load-pull then chose X2 = 10.5 ohm (``runs/loadpull.csv`` before the core was drawn,
+commit 89714e3).
+
+Conditional size in the bias cell
+---------------------------------
+
+LVS refused the bias cell's trim-up resistor length, written as ``scale>1?3.8u:5.8u``, because it
+reads plain arithmetic only. It is now ``7.8u-2u*scale``, the same 5.8 and 3.8 um for the two cells.
+
+Emitter straps fed from one end
+-------------------------------
+
+The first drawn core fed each array's two emitter straps from a join bar at the output end, with a
+further run to the pin. At 0.5 pH per um that is about 11 pH (driver) and 13.5 pH (power stage),
+where the plan allowed 3 pH. Emitter inductance is series feedback at 60 GHz: on the schematic,
+13.5 pH in place of 3 pH cost 6.4 dB of S21 at tt and took S22 from -39 to -9.7 dB (sparam at tt on
+a copy of the assembly, run while designing and not kept). Each row now has its own emitter bar fed
+at its middle by a TopMetal2 pad, the two pads of an array are joined to ground outside the core
+(``joined`` in ``signoff/cravel_core.toml``), and the units abut at the cell's 6.7 um pitch. The
+drawn emitter wiring is 2.5 pH (driver) and 3 pH (power stage) with the ground stacks.
+
+Extraction moved the embedding
+------------------------------
+
+The drawn core puts 18 to 40 fF on the RF straps (DB, DC, PB, PC), against the 3 to 5 fF of the
+wire-load estimates. With the schematic's sets and matches, S21 around the extracted core fell to
+12.2 dB at ss_hot and S11 to -4 dB at every corner (``signoff run signoff/cravel_core.toml`` on the
+second layout, before retuning). The stage Touchstones are now taken from the extracted core, the
+sets re-solved and load-pulled on it, and the matches outside the core retuned.
+
+Power sets lost k with the base wiring halved
+---------------------------------------------
+
+The power array's base straps run 62 um from the input-side join bar, about 9.5 pH. Sets solved for
+k = 1.2 on the ff_cold Touchstone with that wiring fell to k of 0.80 to 0.90 at ff_cold with the
+wiring halved (``python3 -m cravel.embed --stage power`` on the extracted core, solved on the wiring
+as drawn), so the solver kept none. Halving the base wiring alone gave k of 0.93 to 1.0. The power
+stage's sets are now solved on the ff_cold Touchstone with the wiring halved, where k is lowest, so
+k stays at 1.2 or above with the wiring as drawn (``runs/embed_power.csv``, ``--solve-wiring 0.5``).

@@ -2,9 +2,9 @@
 # Sizes in um. They must equal the schematic's, because LVS compares them within 1 %.
 
 # embedding capacitors, set by the embedding solver's chosen sets
-set c_x1d 14.12 ;# X1 of the driver, 301 fF
+set c_x1d 8.01  ;# X1 of the driver, 98 fF
 set c_x3d 18.2  ;# DC block of the driver's X3, 500 fF
-set c_x1p 8.0   ;# X1 of the power stage, 98 fF
+set c_x1p 13.61 ;# X1 of the power stage, 280 fF
 set c_x3p 18.2  ;# DC block of the power stage's X3, 500 fF
 
 # emitter rppd of one unit, 25 mV at its quiescent current

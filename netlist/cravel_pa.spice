@@ -1,56 +1,57 @@
 * cravel_pa: the two-stage 60 GHz driver, core with its matches, lines and wiring
-* cravel_core comes from the schematic (build/netlist/cravel_core.spice)
+* cravel_core comes from its extraction (build/extracted/cravel_core.spice) or its schematic
 .include passives.spice
 
 .subckt cravel_pa RFIN RFOUT VCC GND IREF1 IREF2 PD TRIM1 TRIM0 wire_scale=1 emitter_extra=0
 xcore VCC GND IREF1 IREF2 PD TRIM1 TRIM0 din dx3 dx1 db dc de pin px3 px1 pb pc pe dv cravel_core
 
-* input match, 50 ohm to YIN* of the driver core (5.8 - j23.4 mS at tt)
+* input match, 50 ohm towards YIN* of the driver core (1.7 - j26.6 mS at tt)
 * the shunt inductor also holds RFIN and DIN at 0 V DC
-xlminshunt RFIN GND ind_q15 l=66p
-xlminseries RFIN din ind_q15 l=54p
+* Both values were tuned on the extracted core for S21 and S11 at tt and ss_hot, because a
+* conductance this low needs a high-Q match whose loss shifts the optimum.
+xlminshunt RFIN GND ind_q15 l=45p
+xlminseries RFIN din ind_q15 l=48p
 
-* driver embedding, set X2 = 6 ohm (X1 = -9.8 ohm in the core's C_X1D, X3 = +209 ohm)
-xlx3d dx3 dout ind_q15 l=571p
-xlx2d dcw dout ind_q15 l=16p
+* driver embedding, set X2 = 6.5 ohm (X1 = -29.6 ohm in the core's C_X1D, X3 = +263 ohm)
+xlx3d dx3 dout ind_q15 l=714p
+xlx2d dcw dout ind_q15 l=17.2p
 * bias choke: 113 ohm at 60 GHz keeps the 12.5 ohm ballast off the base
 xchoked dv db ind_q15 l=300p
 
-* driver wiring: 2 rows of 4 cells about one collector strap
-* X2 (16 pH) is four times the collector wiring
-xlwbd dx1 db ind_q15 l={wire_scale*4p}
-xlwcd dc dcw ind_q15 l={wire_scale*4p}
-xlwed de GND ind_q15 l={wire_scale*3p + emitter_extra}
+* driver wiring as drawn, 0.5 pH per um; a strap fed at its middle counts each half at half
+* its length, the halves in parallel, and one fed from an end counts at half its length
+* two 35 um Metal5 base straps fed at the input end, 14 um join bar, stack to the pad
+xlwbd dx1 db ind_q15 l={wire_scale*6p}
+* 31 um TopMetal1 collector strap fed at its middle, 8 TopVia2 to the pad; X2 is 6.9 times it
+xlwcd dc dcw ind_q15 l={wire_scale*2.5p}
+* two 30 um emitter bars fed at their middles, each pad to ground through about 2.5 pH
+xlwed de GND ind_q15 l={wire_scale*2.5p + emitter_extra}
 
-* interstage: YIN of the power core (3.0 + j31.3 mS) to the driver's YOUT* (10.1 - j22.2 mS)
-* line length and stub tuned together for S21 at tt
-xlis dout pin line_q15 z0=50 len=100u
+* interstage: YIN of the power core (1.7 + j32.9 mS) to the driver's YOUT* (16.5 - j37.4 mS)
+* line length and stub tuned together on the extracted core for S21 at tt and ss_hot
+xlis dout pin line_q15 z0=50 len=27u
 * stub to the bypass, also the driver's collector feed
-xlst1 dout VCC ind_q15 l=34p
+xlst1 dout VCC ind_q15 l=41p
 
-* power embedding, set X2 = 11 ohm (X1 = -30.2 ohm in the core's C_X1P, X3 = +199 ohm)
-xlx3p px3 pout ind_q15 l=543p
-* X2 (29 pH) is four times the collector wiring
-xlx2p pcw pout ind_q15 l=29p
+* power embedding, set X2 = 8.5 ohm (X1 = -10.6 ohm in the core's C_X1P, X3 = +105 ohm)
+xlx3p px3 pout ind_q15 l=293p
+xlx2p pcw pout ind_q15 l=22.5p
 
-* power wiring: 2 rows of 8 cells about one collector strap
-xlwbp px1 pb ind_q15 l={wire_scale*7p}
-xlwcp pc pcw ind_q15 l={wire_scale*7p}
+* power wiring as drawn, same rules
+* two 62 um Metal5 base straps fed at the input end, 14 um join bar, stack to the pad
+xlwbp px1 pb ind_q15 l={wire_scale*9.5p}
+* 58 um TopMetal1 collector strap fed at its middle, 8 TopVia2 to the pad; X2 is 5.6 times it
+xlwcp pc pcw ind_q15 l={wire_scale*4p}
+* two 57 um emitter bars fed at their middles, each pad to ground through about 2.5 pH
 xlwep pe GND ind_q15 l={wire_scale*3p + emitter_extra}
 
-* output match, 50 ohm to YL,opt of the load-pull (56 - j8 mS at tt, 57 - j17 mS at ss_hot)
-* the stub carries 24 mA with 7 mV of drop
-xlst2 pout VCC ind_q15 l=150p
-* 114 fF DC block, the series element of the match
-xcout pout RFOUT cap_cmim w=8.7u l=8.7u
+* output match, 50 ohm towards the power core's YOUT* (51.8 - j42.8 mS at tt), 17 mS from
+* YL,opt of the load-pull (60.8 - j28.4 mS at tt, 60.8 - j41.1 mS at ss_hot)
+* the stub carries 24 mA with 18 mV of drop
+xlst2 pout VCC ind_q15 l=378p
+* 156 fF DC block, the series element of the match
+xcout pout RFOUT cap_cmim w=10.13u l=10.13u
 xlmout RFOUT GND ind_q15 l=91p
-
-* estimated wire loads of the core's straps, removed once the core is extracted
-* about 0.1 fF per um: 27 um straps in the driver, 54 um in the power stage
-xwldb db GND cparasitic c=3f
-xwldc dc GND cparasitic c=3f
-xwlpb pb GND cparasitic c=5f
-xwlpc pc GND cparasitic c=5f
 
 * supply bypass: 2.4 pF RF ground at the stub ends
 xcbypass VCC GND cap_cmim w=40u l=40u
