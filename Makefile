@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNERS = tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists extract embed loadpull crossings powerup test signoff check clean
+.PHONY: all netlists extract embed loadpull crossings mismatch-power powerup test signoff check clean
 
 all: netlists
 
@@ -77,6 +77,12 @@ loadpull: runs/embed_power.csv
 # (power last, 2 ngspice runs at a time)
 crossings: $(EXTRACTED)
 	$(PYTHON) -m cravel.crossings --core $(CURDIR)/$(EXTRACTED) --folder build/crossings -j 2
+
+# power bench at ss_hot over the sign-off's 20 fixed mismatch seeds, committed
+# (21 runs of about 9 minutes, 4 at a time)
+mismatch-power: netlists layout
+	signoff sim signoff/cravel.toml power --corner ss_hot --samples 20 --out build/signoff/mismatch_power -j 4
+	$(PYTHON) -m cravel.mismatch build/signoff/mismatch_power/spec/power
 
 # power-up and PD release of the whole driver at 27 C and 85 C, committed
 powerup: $(EXTRACTED)

@@ -23,7 +23,8 @@ named instead.
      - Sets are solved on the ff_cold Touchstone and kept only with k of at least 1.05 and S22 of at
        most -12 dB at every corner under one output match.
      - ``runs/embed_driver.csv`` and ``runs/embed_power.csv``; sparam ``mu_min`` and ``s22_db`` at
-       ff_cold, ``s21_db`` at ss_hot
+       ff_cold, ``s21_db`` at ss_hot. The power stage's sets are solved with its wiring halved,
+       where k is lowest.
    * - Gain budget 15 dB low
      - The card gives about 19 dB per stage, so a sweep from -30 dBm starts compressed and a -25 dBm
        drive tone saturates the output.
@@ -41,8 +42,8 @@ named instead.
        171 % at the crossings.
      - blocks compression at a crossing
      - Reference at the output device's current density, the same Ie Re (about 25 mV) on both sides.
-     - sparam ``ic_driver_ma`` and ``ic_power_ma`` at every corner; crossings are pending
-       (``crossings``)
+     - sparam ``ic_driver_ma`` and ``ic_power_ma`` at every corner; ``runs/crossings.csv``, power
+       at ss, bcs passives and 85 C included
    * - Base not held at low impedance; avalanche worst hot
      - About 0.9 kOhm at the base puts BVCER near 2.1 V, under the 2.6 V peak, and multiplication is
        1.6 times stronger at 85 C.
@@ -56,7 +57,7 @@ named instead.
      - blocks undriven
      - The undriven run starts from the operating point, kicked by a 5 % supply step; power-up is a
        separate recorded run.
-     - quiet at every corner; power-up is pending (``powerup``)
+     - quiet at every corner; ``runs/powerup.csv`` at 27 C and 85 C
    * - Drive bench ended before its window
      - A 1.5 ns run with a window that opens at 2 ns gives no figure.
      - blocks main_tt
@@ -86,7 +87,9 @@ named instead.
        array.
      - costs S22 margin
      - Qd and Qp are 8 and 16 single-emitter instances, each its own mismatch draw.
-     - ``cells/cravel_core.sch``; the comparison with the extracted core is pending (``layout``)
+     - ``cells/cravel_core.sch``; sparam at tt gives S22 of -15.3 dB on the schematic and -32.2 dB
+       on the extracted core with the matches tuned on the extraction, so the 1 dB comparison is
+       missed and listed (``dr11_s22``)
    * - Compression read before the bias settles
      - Levels of 2.5 ns read after 2 ns miss about a quarter of the bias shift when its time constant
        is 1.7 ns, so 1.2 dB of settled compression can read 0.97 dB.
