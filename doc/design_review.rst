@@ -125,8 +125,9 @@ named instead.
    * - Compression judged at nominal bias only
      - Over 20 mismatch samples at tt the power stage's current spans 20.9 to 26.3 mA.
      - could hide a compression miss
-     - The power bench is run at ss_hot over the 20 mismatch seeds, outside CI.
-     - ``runs/mismatch_power.csv``
+     - The power bench is run at ss_hot over the 20 mismatch seeds, outside CI. Compression at 4 dBm
+       out spans 0.66 to 0.87 dB on the extracted core, so the mirror needed no change.
+     - ``runs/mismatch_power.csv`` (``make mismatch-power``)
    * - A drawn collector pin run leaves no set (DR12)
      - A pin at the core's edge adds about 6 pH of collector wiring, past what X2's branch allows.
      - blocks the layout

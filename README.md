@@ -20,40 +20,75 @@ small-signal gain and output power. Each stage is biased by its own diode-connec
 
 ## Results
 
-All figures are from the schematic (no layout is extracted yet), made by `signoff run
-signoff/cravel.toml` through `make check` on commit 801e31f, whose sign-off ran for 1643 s. Mismatch
-rows ran 20 fixed-seed samples at tt.
+Every transistor figure below is from the extracted core: the drawn cravel_core, extracted with
+capacitance only, inside the SPICE assembly with its drawn wiring inductance. They were made by
+`signoff run` through `make check` on a clean clone of commit 1e9be70, whose two sign-offs ran for
+1795 s. Mismatch rows ran 20 fixed-seed samples at tt.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 14 dB | 23.4 | 17.8 | 20.8 | 27.2 | sparam |
-| S22 at 60 GHz | at most -10 dB | -42.3 | -22.1 | -18.4 | -20.5 | sparam |
-| S11 at 60 GHz (stretch) | at most -10 dB | -25.4 | -15.0 | -19.5 | -15.3 | sparam |
-| lowest mu, 1 to 200 GHz | at least 1 | 1.005 | 1.005 | 1.005 | 1.005 | sparam |
-| transient gain, -50 dBm tone | at least 14 dB | 23.3 | 17.7 | 20.8 | 27.2 | drive |
-| compression at 4 dBm out | at most 1 dB | 0.27 | 0.68 | 0.38 | 0.22 | power |
-| OP1dB (stretch) | at least 7 dBm | 7.7 | 5.4 | 6.4 | 8.8 | power |
-| peak PAE | at least 10 % | 22.3 | 18.1 | 19.9 | 24.7 | power |
-| saturated output | | 10.7 dBm | 9.0 dBm | 9.6 dBm | 12.0 dBm | power |
-| quiescent DC power | at most 60 mW at tt | 37.6 | 34.3 | 33.5 | 40.9 | quiet |
-| undriven output after a supply step | at most 1 mV | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | quiet |
-| driver and power collector current | 6 and 24 mA | 6.0, 23.6 | 5.9, 22.4 | 5.7, 22.0 | 6.2, 24.5 | sparam |
+| S21 at 60 GHz | at least 14 dB | 20.8 | 15.7 | 18.5 | 25.5 | sparam |
+| S22 at 60 GHz | at most -10 dB | -32.2 | -22.2 | -19.5 | -24.9 | sparam |
+| S11 at 60 GHz (stretch) | at most -10 dB | -21.3 | -17.7 | -22.5 | -11.5 | sparam |
+| lowest mu, 1 to 200 GHz | at least 1 | 1.0036 | 1.0036 | 1.0036 | 1.0036 | sparam |
+| lowest mu above 20 GHz, and where | | 1.035, 28 GHz | 1.035, 27 GHz | 1.035, 28 GHz | 1.035, 20 GHz | sparam |
+| transient gain, -50 dBm tone | at least 14 dB | 20.8 | 15.7 | 18.5 | 25.5 | drive |
+| compression at 4 dBm out | at most 1 dB | 0.32 | 0.78 | 0.51 | 0.14 | power |
+| OP1dB (stretch) | at least 7 dBm | 7.4 | 4.8 | 6.1 | 9.0 | power |
+| peak PAE | at least 10 % | 20.2 | 16.3 | 17.7 | 23.6 | power |
+| saturated output | | 10.8 dBm | 9.3 dBm | 9.6 dBm | 12.0 dBm | power |
+| quiescent DC power | at most 60 mW at tt | 37.6 | 34.3 | 33.5 | 40.8 | quiet |
+| undriven output after a 5 % supply step | at most 1 mV | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | quiet |
+| driver and power collector current | 6 and 24 mA | 6.0, 23.5 | 5.9, 22.4 | 5.7, 21.9 | 6.2, 24.5 | sparam |
 
-Over 20 fixed-seed mismatch samples at tt, S21 spans 23.06 to 23.57 dB and the quiescent DC power 35.0
-to 40.6 mW. The drive bench applies a -50 dBm tone, so that the main rows read small-signal gain at every
-corner.
+The lowest mu from 1 to 200 GHz sits at 1 GHz, where the stubs make both ports nearly lossless, so
+the lowest mu above 20 GHz is given beside it.
 
-The peak collector-emitter voltage at 1.26 V, ff_cold, 0 dBm available drive is 2.52 V at -20 C and
-2.36 V at 85 C, against the 3.0 V limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2
+Over 20 fixed-seed mismatch samples at tt, S21 spans 20.42 to 21.21 dB and the quiescent DC power
+34.6 to 41.5 mW. Over the same 20 seeds at ss_hot (`make mismatch-power`, `runs/mismatch_power.csv`), the
+power stage's quiescent spread moves compression at 4 dBm out between 0.66 and 0.87 dB, every sample
+within the 1 dB row, and OP1dB between 4.48 and 5.35 dBm.
+
+The peak collector-emitter voltage at 1.26 V, ff_cold, 0 dBm available drive is 2.43 V at -20 C and
+2.34 V at 85 C, against the 3.0 V limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2
 process specification, section 3.1. Ten percent more reference current raises the average collector
-current at that drive by 2.0 % at -20 C and 2.5 % at 85 C (stress bench), and by 2.4 to 2.6 % at
-the other corners (`signoff sim signoff/cravel.toml stress --corner tt,ss_hot,ss_cold` on the tree of commit be1ecdb,
-which adds that row). The EVM row and the model's
-gain agreement wait for the behavioural model, and OP1dB misses its stretch target at ss_hot and
-ss_cold. Every open item is listed in `signoff/pending`.
+current at that drive by 1.4 % at -20 C and 2.2 % at 85 C, and by 2.2, 2.5 and 2.5 % at tt, ss_hot
+and ss_cold (stress bench). The sign-off on commit 1e9be70 also ran the stress bench at ff_cold for the
+row at every corner, the same run as the one at -20 C. The commit after it states that row at the
+other three corners, which saves that run and has not been run whole since.
 
-The power stage's embedding set was chosen by the transient load-pull in `runs/loadpull.csv`: the set
-with X2 = 11 ohm, whose YOUT* lies 10.6 mS from YL,opt at tt and 7.0 mS at ss_hot.
+The EVM row and the model's gain agreement wait for the behavioural model, and OP1dB misses its
+stretch target at ss_hot and ss_cold. Every open item is listed in `signoff/pending`.
+
+The embedding sets were solved on the stage Touchstones of the extracted core (`make embed`). The
+driver keeps X2 = 6.5 ohm, the only set kept at every corner. The power stage's sets are solved with
+its wiring halved, where k is lowest, and the transient load-pull in `runs/loadpull.csv` chose
+X2 = 8.5 ohm, whose YOUT* lies 16.9 mS from YL,opt at tt and 12.0 mS at ss_hot. The matches outside
+the core were then tuned on the extraction for S21, S22 and S11 at tt, ss_hot and ff_cold.
+
+With the same matches, the unit-built schematic gives S22 of -15.3 dB at tt against -32.2 dB on the
+extracted core (`signoff sim signoff/cravel.toml sparam --corner tt`, with and without
+`--schematic`, on commit 0b99e0c). The schematic lacks the 18 to 40 fF that the drawn straps put on
+DB, DC, PB and PC, so it no longer predicts S22.
+
+## Layout
+
+![cravel_core as drawn](doc/cravel_core_layout.png)
+
+`make layout` draws cravel_core with the Magic script `layout/cravel_core.tcl` into
+`build/layout/cravel_core.gds` (203 x 150 um). Each array is two rows of the kit's npn13G2 cell at its
+6.7 um pitch, mirrored about one TopMetal1 collector strap, with each unit's rppd under its cell. DB,
+DC, PB and PC are TopMetal2 pads above their straps. Each row's emitter bar has its own TopMetal2 pad at
+its middle, and the two pads of an array (DE or PE) are joined to ground outside the core. Each bias
+reference sits in a slot at its array's middle. `signoff run signoff/cravel_core.toml` checks DRC in
+the kit's deck, LVS, the extraction and S21 around the extracted core, and plants an open Qp emitter
+in the layout script, which LVS must catch.
+
+The wiring inductance of every strap, bar and stack is in `netlist/cravel_pa.spice`, counted from the
+drawn lengths at 0.5 pH per um, with the rule beside each value. These kit devices stay outside the
+drawn core, in the assembly: the output DC block (cmim), the supply bypass and damping cmims and the
+damping rppd. The inductors and lines are lumped models. The benches' PMOS reference sources are not
+part of the IP.
 
 ## Ports
 
@@ -73,36 +108,61 @@ with X2 = 11 ohm, whose YOUT* lies 10.6 mS from YL,opt at tt and 7.0 mS at ss_ho
 |---|---|
 | cells/cravel_bias.sch | bias cell: reference HBT, degeneration, trim legs, power-down switch, VB decoupling |
 | cells/cravel_core.sch | both HBT arrays, their emitter degeneration and ballast, two bias cells, the core's cmim capacitors |
+| layout/cravel_core.tcl | the Magic script that draws cravel_core; layout/fix_gds.py adds EXTBlock to its rppd cells |
+| layout/plot_layout.py | the layout picture, doc/cravel_core_layout.png |
 | netlist/passives.spice | lumped inductor and line models with Q = 15 at 60 GHz |
 | netlist/cravel_pa.spice | the assembly: matches, embedding inductors, interstage, stubs, bypass, wiring inductance |
 | cravel/embed.py | Gmax embedding solver |
-| cravel/stage.py | characterisation Touchstone of one stage at one corner |
+| cravel/stage.py | characterisation Touchstone of one stage at one corner, with the drawn wiring |
 | cravel/loadpull.py | transient load-pull of the power core |
 | cravel/measure.py, cravel/benches.py | waveform measurements and the figures of the transient benches |
+| cravel/power.py | the power bench, a command bench that places its held levels at run time |
+| cravel/crossings.py, cravel/powerup.py, cravel/mismatch.py | the crossings, power-up and mismatch power runs |
 | benches/ | ngspice testbenches: sparam, drive, power, stress, quiet |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the whole driver and the drawn core, the locked limits, the pending list |
 | runs/ | committed results of the long make targets |
 | doc/ | design review and design failures |
 
+The power bench runs a 60 GHz ac point for the small-signal gain and group delay, then a 5.9 ns
+amplitude ramp that locates the 4 dBm output point and OP1dB, then the sweep: -60 and -50 dBm for
+2.5 ns each, six levels held 10 ns, three 0.5 dB apart across each point, and short levels up to
++3 dBm for the peak PAE and saturated output.
+
 ## Use
 
-The main job builds the netlists and runs the sign-off:
+The main job builds the netlists and the layout and runs both sign-offs, the drawn core's and the
+whole driver's:
 
     make signoff
 
-The tests, the same command that CI runs (netlists, pytest, then the whole sign-off):
+The tests, the same command that CI runs (netlists, layout, pytest, then both sign-offs):
 
     make check
 
-The project needs the `signoff` command installed on the machine, with ngspice, xschem and the IHP
-SG13G2 kit under `$PDK_ROOT`. Only a sign-off whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
+The project needs the `signoff` command installed on the machine, with ngspice, xschem, Magic, netgen,
+KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a sign-off whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every failure is listed in `signoff/pending`.
 
 Longer runs are make targets whose results are committed in `runs/`:
 
-| target | result |
-|---|---|
-| make embed | runs/embed_driver.csv, runs/embed_power.csv |
-| make loadpull | runs/loadpull.csv |
+| target | result | what it covers |
+|---|---|---|
+| make embed | runs/embed_driver.csv, runs/embed_power.csv | embedding sets on the extracted core's stage Touchstones |
+| make loadpull | runs/loadpull.csv | transient load-pull of the power core's kept sets at tt and ss_hot |
+| make crossings | runs/crossings.csv | every bench once at the four crossings of the specification's ranges |
+| make powerup | runs/powerup.csv | supply ramp from 0 V, PD release and the four trim codes at 27 C and 85 C |
+| make mismatch-power | runs/mismatch_power.csv | the power bench at ss_hot over the 20 mismatch seeds |
 
-Python packages are listed in `requirements.txt`.
+The crossings, power-up and mismatch power runs were made on the extracted core, the crossings and
+the mismatch power run on commit 0b99e0c and the power-up on commit a9f5122, which differs from it
+only in records and scripts. At the four
+crossings every binding row is met: S21 is 15.9 dB at the lowest (ss transistors, bcs passives,
+85 C), compression at 4 dBm out at most 0.69 dB, PAE at least 16.4 %, and the peak
+collector-emitter voltage at most 2.49 V (ff transistors, wcs passives, -20 C). OP1dB misses its
+stretch target at two of them (6.85 and 5.24 dBm). After a supply ramp from 0 V and after PD is
+released, every bias settles within 21 ns at 27 C and 85 C, no HBT stalls, and the supply current
+with PD high is under 0.001 uA. The trim codes give 0.85, 1.14 and 1.29 of code 01 at 27 C. At 85 C
+the power stage's trim-up codes fall short (1.112 and 1.26), which `signoff/pending` lists.
+
+Python packages are listed in `requirements.txt`. The layout's GDS fix-up needs KLayout's Python
+module, from `$PYTHON_EXE` where it has one; `.ci/run` installs the `klayout` package otherwise.
