@@ -52,7 +52,7 @@ set device_y 28.0
 
 set out build/layout/cravel_core.gds
 
-# helpers
+# drawing procedures
 
 proc rect {x1 y1 x2 y2 args} {
     box $x1 $y1 $x2 $y2
