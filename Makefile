@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNERS = tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists extract embed loadpull crossings mismatch-power powerup test signoff check clean
+.PHONY: all netlists extract embed loadpull crossings mismatch-power powerup schematic-s22 plots test signoff check clean
 
 all: netlists
 
@@ -87,6 +87,17 @@ mismatch-power: netlists layout
 # power-up and PD release of the whole driver at 27 C and 85 C, committed
 powerup: $(EXTRACTED)
 	$(PYTHON) -m cravel.powerup --core $(CURDIR)/$(EXTRACTED) --folder build/powerup -j 2
+
+# S-parameters of the unit-built schematic against the extracted core at tt, also with the
+# extraction's capacitance lumped onto the core's pins, committed
+schematic-s22: $(EXTRACTED) netlists
+	$(PYTHON) -m cravel.straps --core $(CURDIR)/$(EXTRACTED) --folder build/straps
+
+# datasheet plots and row table from the whole driver's last sign-off
+PLOTS_RUN = build/signoff/cravel
+
+plots:
+	$(PYTHON) -m doc.plots $(PLOTS_RUN) doc
 
 test: netlists
 	$(PYTHON) -m pytest -q tests

@@ -32,6 +32,8 @@ rload rfout 0 50
 .tran 0.5p 20n 0 0.5p
 
 .control
+* KLU runs this transient 1.2 to 1.5 times faster than Sparse 1.3
+option klu
 save v(rfout) v(vccdut) i(vammvcc) i(vammref1) i(vammref2)
 run
 let pdc = v(vccdut)*(i(vammvcc) + i(vammref1) + i(vammref2))

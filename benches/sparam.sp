@@ -54,6 +54,10 @@ let mu_min_above_20ghz_ghz = vecmax(ghz*(mu_above le mu_min_above_20ghz))
 print mu_min_above_20ghz
 print mu_min_above_20ghz_ghz
 
+* Touchstone files for the band figures and the datasheet, read by the post script
+let Rbase = 50
+wrs2p sparam.s2p
+
 * wiring inductance halved, doubled, and 5 pH more on the emitters
 * Each sp run makes a new plot, so the lowest mu so far is kept in a variable.
 set worst = $&mu_min
@@ -74,5 +78,13 @@ foreach change wire_scale=0.5 wire_scale=2 emitter_extra=5p
 end
 let mu_min_wiring = $worst
 print mu_min_wiring
+
+* the band at 50 MHz steps, wiring as drawn
+alterparam cravel_pa wire_scale=1
+alterparam cravel_pa emitter_extra=0
+reset
+sp lin 401 50e9 70e9
+let Rbase = 50
+wrs2p band.s2p
 .endc
 .end

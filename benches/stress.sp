@@ -31,6 +31,8 @@ rload rfout 0 50
 .tran 0.25p 30n 0 0.25p
 
 .control
+* KLU runs this transient 1.2 to 1.5 times faster than Sparse 1.3
+option klu
 save v(xdut.dc) v(xdut.de) v(xdut.pc) v(xdut.pe) v(xdut.db) v(xdut.pb) i(l.xdut.xlst1.l0) i(l.xdut.xlst2.l0)
 run
 let vce_driver = v(xdut.dc) - v(xdut.de)

@@ -327,10 +327,70 @@ def operating_point(folder):
     say("op_steps", steps)
 
 
+# band figures: edges where S21 falls 1 and 3 dB below its peak, the worst match
+# over the channels from 57 to 66 GHz, and the group delay at 60 GHz
+BAND_FILE = "band.s2p"
+CHANNELS = (57e9, 66e9)
+
+
+def band_edges(frequency, s21_db, drop):
+    """(low, high) frequencies where S21 first falls drop dB below its peak on each side, interpolated."""
+    frequency, s21_db = np.asarray(frequency, float), np.asarray(s21_db, float)
+    peak = int(np.argmax(s21_db))
+    level = s21_db[peak] - drop
+    edges = []
+    for side in (range(peak, 0, -1), range(peak, frequency.size - 1)):
+        step = -1 if side.start > side.stop else 1
+        for index in side:
+            outer = index + step
+            if s21_db[outer] < level <= s21_db[index]:
+                share = (s21_db[index] - level) / (s21_db[index] - s21_db[outer])
+                edges.append(frequency[index] + share * (frequency[outer] - frequency[index]))
+                break
+        else:
+            raise measure.MeasureError(f"S21 stays within {drop:g} dB of its peak up to "
+                                       f"{frequency[0 if step < 0 else -1] / 1e9:g} GHz")
+    return edges[0], edges[1]
+
+
+def group_delay(frequency, s21, at):
+    """Group delay in s at frequency at, from the phase slope of the two neighbouring points."""
+    frequency = np.asarray(frequency, float)
+    index = int(np.argmin(np.abs(frequency - at)))
+    if index == 0 or index == frequency.size - 1 or abs(frequency[index] - at) > 0.01 * at:
+        raise measure.MeasureError(f"no points around {at / 1e9:g} GHz for a group delay")
+    turn = np.angle(s21[index + 1] / s21[index - 1])
+    return -turn / (2 * np.pi * (frequency[index + 1] - frequency[index - 1]))
+
+
+def band(folder):
+    from . import embed
+    try:
+        network = embed.read_network(folder / BAND_FILE)
+    except embed.EmbedError as error:
+        raise measure.MeasureError(str(error)) from None
+    frequency = network.f
+    s21 = network.s[:, 1, 0]
+    s21_db = 20 * np.log10(np.abs(s21))
+    for drop in (1, 3):
+        low, high = band_edges(frequency, s21_db, drop)
+        say(f"band_{drop}db_low_ghz", low / 1e9)
+        say(f"band_{drop}db_high_ghz", high / 1e9)
+    inside = (frequency >= CHANNELS[0] - 1) & (frequency <= CHANNELS[1] + 1)
+    say("s11_band_worst_db", float(np.max(20 * np.log10(np.abs(network.s[inside, 0, 0])))))
+    say("s22_band_worst_db", float(np.max(20 * np.log10(np.abs(network.s[inside, 1, 1])))))
+    say("group_delay_ps", 1e12 * group_delay(frequency, s21, FREQUENCY))
+
+
+def sparam(folder):
+    operating_point(folder)
+    band(folder)
+
+
 def main(arguments):
-    commands = {"drive": drive, "power": power, "stress": stress, "oplog": operating_point}
+    commands = {"drive": drive, "power": power, "stress": stress, "oplog": operating_point, "sparam": sparam}
     if not arguments or arguments[0] not in commands:
-        print("usage: python3 -m cravel.benches drive|power|stress|oplog [folder]", file=sys.stderr)
+        print("usage: python3 -m cravel.benches drive|power|stress|oplog|sparam [folder]", file=sys.stderr)
         return 2
     try:
         commands[arguments[0]](_folder(arguments[1:]))

@@ -19,16 +19,16 @@ class SimulationError(RuntimeError):
     pass
 
 
-def deck(header, netlist, stimulus, control):
+def deck(header, netlist, stimulus, control, template=TEMPLATE):
     """The bench deck with the sign-off's header and cells, one stimulus and one control section."""
-    lines = TEMPLATE.read_text().splitlines()
+    lines = template.read_text().splitlines()
     if len(lines) < 2 or lines[-1].strip().lower() != ".end":
-        raise SimulationError(f"{TEMPLATE} does not end with .end")
+        raise SimulationError(f"{template} does not end with .end")
     text = [lines[0], f".include {header}", f".include {netlist}"]
     for line in lines[1:-1]:
         words = line.split()
         if words[:1] == [".include"] and len(words) == 2:
-            line = f".include {(TEMPLATE.parent / words[1]).resolve()}"
+            line = f".include {(template.parent / words[1]).resolve()}"
         text.append(line)
     text += [stimulus.rstrip("\n"), ".control", "set num_threads=1", control.rstrip("\n"), ".endc", ".end"]
     return "\n".join(text) + "\n"
@@ -57,8 +57,9 @@ def check_log(words, log):
 
 
 def transient(stop, saved, derived, written, file):
-    """Control lines of one transient that writes its waveforms to file."""
-    return "\n".join([f"save {' '.join(saved)}",
+    """Control lines of one transient on KLU, which writes its waveforms to file."""
+    return "\n".join(["option klu",
+                      f"save {' '.join(saved)}",
                       f"tran {STEP} {stop:.6e} 0 {STEP}",
                       *(f"let {line}" for line in derived),
                       "set wr_singlescale",

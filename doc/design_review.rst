@@ -87,9 +87,10 @@ named instead.
        array.
      - costs S22 margin
      - Qd and Qp are 8 and 16 single-emitter instances, each its own mismatch draw.
-     - ``cells/cravel_core.sch``; sparam at tt gives S22 of -15.3 dB on the schematic and -32.2 dB
-       on the extracted core with the matches tuned on the extraction, so the 1 dB comparison is
-       missed and listed (``dr11_s22``)
+     - ``runs/schematic_s22.csv`` (``make schematic-s22``): with the matches tuned on the extraction,
+       sparam at tt gives S22 of -15.3 dB on the unit-built schematic and -32.2 dB on the extracted
+       core. With the extraction's 18 to 40 fF of strap capacitance lumped onto the core's pins, the
+       schematic gives -31.8 dB, within 1 dB, so the units themselves agree with the drawn arrays
    * - Compression read before the bias settles
      - Levels of 2.5 ns read after 2 ns miss about a quarter of the bias shift when its time constant
        is 1.7 ns, so 1.2 dB of settled compression can read 0.97 dB.
@@ -139,24 +140,31 @@ named instead.
      - Once the layout key is set, every bench simulates the extraction of the GDS.
      - the model's circuit fault would not be caught
      - A fault inside the core is made in the layout script and the schematic, rebuilt by
-       ``make layout netlists``; the X3 fault patches the assembly, which both views share.
-     - faults ``x3_dc_block`` and ``x3_dc_block_power``; the ballast fault is pending
-       (``ballast_fault``)
+       ``make layout netlists``; the X3 and X2 faults patch the assembly, which both views share.
+     - fault ``ballast_power``: its extraction carries RBP at 0.5 um (394 ohm) and LVS matches; faults
+       ``x3_dc_block``, ``x3_dc_block_power`` and ``x2_power``
    * - The ballast fault cannot fail the EVM (DR14)
      - The EVM is taken at a back-off from the model's own OP1dB, so a softer compression moves it by
        about 3 dB.
      - no circuit fault fails a model row
-     - A project row holds the model's OP1dB at ss_hot, and the ballast fault is aimed at it.
-     - pending (``model``, ``ballast_fault``)
+     - A project row holds the model's OP1dB at ss_hot (``model_op1db``). The ballast fault raises it
+       instead (5.86 against 5.01 dBm), because the 40 ohm ballast loads PB at 60 GHz and the 1 dB
+       point at ss_hot is set by the collector swing. It stays as a listed miss, and a decimal slip in
+       the power stage's X2 takes the row to -10.8 dBm.
+     - faults ``ballast_power`` (listed miss in ``signoff/pending``) and ``x2_power``
    * - CI budget past 30 minutes; the model cannot run in 10 (DR15)
      - About 225 CPU minutes at the plan's targets before the extraction slows anything.
      - costs the CI budget
-     - The power sweep holds 6 levels, settle windows 5 ns apart; the model's block runs are planned
-       the same way.
-     - the wall time that ``.ci/run`` prints; the model is pending (``model``)
+     - The power sweep holds 6 levels, settle windows 5 ns apart. The model bench runs its driver
+       block, its check and the two halves of its power block side by side, one thread each, and every
+       transient runs on KLU, 1.2 to 1.5 times faster than Sparse 1.3 (stress at ff_cold and -20 C: 596
+       against 736 s, vce_peak 2.4311 against 2.4300 V, current drift 1.31 against 1.39 %).
+     - the wall time that ``.ci/run`` prints; each bench's run time in the sign-off's logs
    * - The EVM cannot be honest and met as defined (DR16)
      - The driver's 56 ps of group delay gives -14.3 dB after one complex gain.
      - the EVM row would claim more than it measures
-     - The EVM follows the transmit modulation accuracy test of the IEEE 802.11 OFDM PHYs, and a flat
-       EVM after one gain and one delay is printed beside it.
-     - pending (``model``)
+     - The model applies the whole driver's S21(f) as a filter. The EVM follows the transmit modulation
+       accuracy test of the IEEE 802.11 OFDM PHYs with a per-subcarrier equaliser from two training
+       symbols, and a flat EVM after one gain and one delay is printed beside it.
+     - model ``evm_db`` (row ``evm``) and ``evm_flat_db``; ``tests/test_ofdm.py`` (pure delay and
+       known ripple within 0.5 dB of the noise-alone figure, known clipping level within 1 dB)

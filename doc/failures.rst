@@ -100,3 +100,26 @@ wiring halved (``python3 -m cravel.embed --stage power`` on the extracted core, 
 as drawn), so the solver kept none. Halving the base wiring alone gave k of 0.93 to 1.0. The power
 stage's sets are now solved on the ff_cold Touchstone with the wiring halved, where k is lowest, so
 k stays at 1.2 or above with the wiring as drawn (``runs/embed_power.csv``, ``--solve-wiring 0.5``).
+
+Ballast fault raised the model's OP1dB
+--------------------------------------
+
+The planned circuit fault, the power stage's ballast drawn and netlisted ten times too large (RBP
+0.5 um wide, 394 ohm), was expected to collapse the bias under drive and take the model's OP1dB at
+ss_hot under 4 dBm. It did the opposite: 5.86 dBm against 5.01 dBm without it, with S21 at ss_hot
+17.5 dB against 15.7 dB (``signoff sim signoff/cravel.toml model --corner ss_hot`` on a patched
+copy). The 40 ohm ballast runs from VB, an RF ground, to PB, so it loads the power stage's base at
+60 GHz, and a larger one loads it less. At ss_hot the 1 dB point is set by the collector swing at
+1.14 V, not by the bias current: with IREF1 and IREF2 swapped at the core's pins, which halves the
+power stage's current, the model's OP1dB at ss_hot read 5.76 dBm, and with the bias cells' RIN ten
+times too large it read 5.07 dBm. The ballast fault stays in the sign-off as a listed miss, and a
+decimal slip in the power stage's X2 inductor (225 pH for 22.5 pH), which takes the model's OP1dB at
+ss_hot to -10.8 dBm, is caught on the same row.
+
+Model ramp started compressed
+-----------------------------
+
+The first power-block ramp of the model bench started at the input that gives 3 dBm of linear output.
+Under the X2 slip the power block was already 3.5 dB compressed there, so no 1 dB point could be found
+and the bench stopped. The ramp now starts 10 dB under the 4 dBm point and rises at 4 dB/ns to 11 dB
+over it, and the held levels are placed from OP1dB first.

@@ -303,3 +303,24 @@ def test_power_command_needs_the_signoff_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert power.main() == 2
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
+
+
+def test_band_edges_of_a_known_resonance():
+    # a single-tuned response: |S21|^2 falls 3 dB where the detuning equals the half bandwidth
+    frequency = np.linspace(50e9, 70e9, 401)
+    centre, half = 60e9, 3e9
+    s21 = 10 / (1 + 1j * (frequency - centre) / half)
+    s21_db = 20 * np.log10(np.abs(s21))
+    low, high = benches.band_edges(frequency, s21_db, 3.0)
+    assert low == pytest.approx(centre - half * 0.9976, rel=1e-3)
+    assert high == pytest.approx(centre + half * 0.9976, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        benches.band_edges(frequency, s21_db, 20.0)
+
+
+def test_group_delay_of_a_pure_delay():
+    frequency = np.linspace(50e9, 70e9, 401)
+    s21 = np.exp(-2j * np.pi * frequency * 56e-12)
+    assert benches.group_delay(frequency, s21, 60e9) == pytest.approx(56e-12, rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        benches.group_delay(frequency, s21, 70e9)
