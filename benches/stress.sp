@@ -1,4 +1,4 @@
-* cravel stress: full drive (0 dBm available) for 30 ns, then again with 10 % more reference current
+* cravel stress: full drive (0 dBm available) for 30 ns, at the nominal reference current or 10 % more
 .include fixture.spice
 .include ../netlist/cravel_pa.spice
 
@@ -22,38 +22,10 @@ rtrim1 trim1src trim1 1k
 vtrim0 trim0src 0 {vdd}
 rtrim0 trim0src trim0 1k
 
-.param iref_scale = 1
 * 0 dBm available from 50 ohm, rising over 100 ps
 bsource emf 0 v = 0.632456*min(time/100p, 1)*sin(2*pi*60e9*time)
 rsource emf rfin 50
 rload rfout 0 50
 
-.tran 0.25p 30n 0 0.25p
-
-.control
-* KLU runs this transient 1.2 to 1.5 times faster than Sparse 1.3
-option klu
-save v(xdut.dc) v(xdut.de) v(xdut.pc) v(xdut.pe) v(xdut.db) v(xdut.pb) i(l.xdut.xlst1.l0) i(l.xdut.xlst2.l0)
-run
-let vce_driver = v(xdut.dc) - v(xdut.de)
-let vce_power = v(xdut.pc) - v(xdut.pe)
-let vbe_driver = v(xdut.db) - v(xdut.de)
-let vbe_power = v(xdut.pb) - v(xdut.pe)
-let ic_driver = -i(l.xdut.xlst1.l0)
-let ic_power = -i(l.xdut.xlst2.l0)
-set wr_singlescale
-set wr_vecnames
-wrdata stress_nominal.txt vce_driver vce_power vbe_driver vbe_power ic_driver ic_power
-alterparam iref_scale = 1.1
-reset
-save v(xdut.dc) v(xdut.de) v(xdut.pc) v(xdut.pe) v(xdut.db) v(xdut.pb) i(l.xdut.xlst1.l0) i(l.xdut.xlst2.l0)
-run
-let vce_driver = v(xdut.dc) - v(xdut.de)
-let vce_power = v(xdut.pc) - v(xdut.pe)
-let vbe_driver = v(xdut.db) - v(xdut.de)
-let vbe_power = v(xdut.pb) - v(xdut.pe)
-let ic_driver = -i(l.xdut.xlst1.l0)
-let ic_power = -i(l.xdut.xlst2.l0)
-wrdata stress_raised.txt vce_driver vce_power vbe_driver vbe_power ic_driver ic_power
-.endc
+* cravel.stress adds iref_scale and the analysis of each run here
 .end

@@ -290,10 +290,11 @@ def power(folder, levels=None):
               f"{out:+.2f} dBm out, gain {each:.2f} dB, PAE {efficiency:.1f} %")
 
 
-def stress(folder):
+def stress(folder, files=None):
+    files = files or {name: folder / f"stress_{name}.txt" for name in ("nominal", "raised")}
     figures = {}
     for name in ("nominal", "raised"):
-        table = measure.read_table(folder / f"stress_{name}.txt",
+        table = measure.read_table(files[name],
                                    ["vce_driver", "vce_power", "vbe_driver", "vbe_power", "ic_driver", "ic_power"])
         stop = table["time"][-1]
         inside = table["time"] >= stop - 2e-9

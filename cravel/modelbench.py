@@ -73,6 +73,7 @@ HELD_AROUND_4DBM = (-1.0, 0.0)
 HELD_SPACING = 0.5
 SHORT_UNDER = (-30.0, -6.0)
 SHORT_OVER = (2.5, 5.0)
+POWER_RUNS = 3
 
 Level = benches.Level
 
@@ -314,19 +315,20 @@ def power_sweep(folder, header, netlist, z21, plan):
 def power_block(folder, header, netlist, z21, delay):
     """Levels of the power block: amplitude at PIN in V and the complex gain to the load in sqrt(W)/V.
 
-    The held levels are split between two runs side by side, each starting from the
-    operating point, so that the block takes about half as long.
+    The held levels are split between three runs side by side, each starting from the
+    operating point, so that the block takes about a third as long.
     """
     at_four, at_one = ramp(folder, header, netlist, z21, delay)
     held = place(at_four, at_one)
     anchor = at_four if at_four is not None else at_one
-    half = (len(held) + 1) // 2
-    plans = [[(anchor + step, SHORT, False) for step in SHORT_UNDER] + [(level, HELD, True) for level in held[:half]],
-             [(level, HELD, True) for level in held[half:]] + [(held[-1] + step, SHORT, False) for step in SHORT_OVER]]
-    parts = [folder / "low", folder / "high"]
+    shares = np.array_split(np.array(held), POWER_RUNS)
+    plans = [[(level, HELD, True) for level in share] for share in shares]
+    plans[0] = [(anchor + step, SHORT, False) for step in SHORT_UNDER] + plans[0]
+    plans[-1] += [(held[-1] + step, SHORT, False) for step in SHORT_OVER]
+    parts = [folder / f"part{index}" for index in range(POWER_RUNS)]
     for part in parts:
         part.mkdir(exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=POWER_RUNS) as pool:
         runs = [pool.submit(power_sweep, part, header, netlist, z21, plan) for part, plan in zip(parts, plans)]
         found = [run.result() for run in runs]
     inputs = np.concatenate([each[0] for each in found])

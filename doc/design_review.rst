@@ -156,9 +156,10 @@ named instead.
      - About 225 CPU minutes at the plan's targets before the extraction slows anything.
      - costs the CI budget
      - The power sweep holds 6 levels, settle windows 5 ns apart. The model bench runs its driver
-       block, its check and the two halves of its power block side by side, one thread each, and every
-       transient runs on KLU, 1.2 to 1.5 times faster than Sparse 1.3 (stress at ff_cold and -20 C: 596
-       against 736 s, vce_peak 2.4311 against 2.4300 V, current drift 1.31 against 1.39 %).
+       block, its check and three parts of its power block side by side, and the stress bench its two
+       30 ns transients, one thread each. Every transient runs on KLU, 1.2 to 1.5 times faster than
+       Sparse 1.3 (stress at ff_cold and -20 C: 596 against 736 s, vce_peak 2.4311 against 2.4300 V,
+       current drift 1.31 against 1.39 %).
      - the wall time that ``.ci/run`` prints; each bench's run time in the sign-off's logs
    * - The EVM cannot be honest and met as defined (DR16)
      - The driver's 56 ps of group delay gives -14.3 dB after one complex gain.

@@ -57,8 +57,27 @@ and ss_cold (stress bench). The sign-off on commit 1e9be70 also ran the stress b
 row at every corner, the same run as the one at -20 C. The commit after it states that row at the
 other three corners, which saves that run and has not been run whole since.
 
-The EVM row and the model's gain agreement wait for the behavioural model, and OP1dB misses its
-stretch target at ss_hot and ss_cold. Every open item is listed in `signoff/pending`.
+The behavioural model (`cravel/model.py`) is fitted at each corner from block runs on the extracted
+core: the driver block read at PIN, the power block driven by a current into PIN with the idle driver
+as its source impedance, an .sp run of the whole driver for S21(f) and a .noise run for the output
+noise. It is compared with one run of the whole driver held near 4 dBm out, which it was not fitted
+to.
+
+| model figure | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| gain error near 4 dBm out | at most 0.5 dB | 0.036 | 0.066 | 0.051 | 0.004 |
+| OP1dB of the model | at least 4 dBm at ss_hot | 7.40 | 5.01 | 6.02 | 9.09 |
+| EVM, 64-QAM OFDM at OP1dB - 8 dB, equalised | at most -25 dB | -34.7 | -34.2 | -35.0 | -34.6 |
+| EVM after one gain and one delay, no equaliser | | -27.3 | -26.2 | -26.7 | -29.9 |
+
+The model's OP1dB lies within 0.2 dB of the power bench's at every corner. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), says what each EVM figure covers.
+
+The band figures come from the sparam bench at 50 MHz steps. At tt S21 peaks near 56.3 GHz, its 1 dB
+band runs from 53.8 to 59.4 GHz and its 3 dB band from 52.1 to 62.1 GHz, so 60 GHz lies at the upper
+1 dB edge. The group delay at 60 GHz is 42.5 ps. From 57 to 66 GHz S22 stays at or under -14.3 dB,
+but S11 rises to -4.6 dB away from 60 GHz. Every row of the specification is stated at 60 GHz, and the
+datasheet gives the band at every corner.
 
 The embedding sets were solved on the stage Touchstones of the extracted core (`make embed`). The
 driver keeps X2 = 6.5 ohm, the only set kept at every corner. The power stage's sets are solved with
@@ -67,9 +86,9 @@ X2 = 8.5 ohm, whose YOUT* lies 16.9 mS from YL,opt at tt and 12.0 mS at ss_hot. 
 the core were then tuned on the extraction for S21, S22 and S11 at tt, ss_hot and ff_cold.
 
 With the same matches, the unit-built schematic gives S22 of -15.3 dB at tt against -32.2 dB on the
-extracted core (`signoff sim signoff/cravel.toml sparam --corner tt`, with and without
-`--schematic`, on commit 0b99e0c). The schematic lacks the 18 to 40 fF that the drawn straps put on
-DB, DC, PB and PC, so it no longer predicts S22.
+extracted core. The schematic lacks the 18 to 40 fF that the drawn straps put on DB, DC, PB and PC.
+With the extraction's capacitance lumped onto the core's pins it gives -31.8 dB, so the single-emitter
+units themselves agree with the drawn arrays (`make schematic-s22`, `runs/schematic_s22.csv`).
 
 ## Layout
 
@@ -117,16 +136,28 @@ part of the IP.
 | cravel/loadpull.py | transient load-pull of the power core |
 | cravel/measure.py, cravel/benches.py | waveform measurements and the figures of the transient benches |
 | cravel/power.py | the power bench, a command bench that places its held levels at run time |
+| cravel/stress.py | the stress bench, whose nominal and raised reference runs go side by side |
 | cravel/crossings.py, cravel/powerup.py, cravel/mismatch.py | the crossings, power-up and mismatch power runs |
-| benches/ | ngspice testbenches: sparam, drive, power, stress, quiet |
+| cravel/model.py | the behavioural model: two memoryless stages, S21(f) and output noise |
+| cravel/modelbench.py | the model bench: block runs, fit, check against the transistors, EVM |
+| cravel/ofdm.py | the 64-QAM OFDM record and its EVM |
+| cravel/straps.py | the unit-built schematic with the extraction's capacitance, for the S22 comparison |
+| benches/ | ngspice testbenches: sparam, drive, power, stress, quiet, and the model's deck |
 | signoff/ | sign-off configurations of the whole driver and the drawn core, the locked limits, the pending list |
 | runs/ | committed results of the long make targets |
-| doc/ | design review and design failures |
+| doc/ | datasheet, design review and design failures; doc/plots.py draws the datasheet's curves |
 
 The power bench runs a 60 GHz ac point for the small-signal gain and group delay, then a 5.9 ns
 amplitude ramp that locates the 4 dBm output point and OP1dB, then the sweep: -60 and -50 dBm for
 2.5 ns each, six levels held 10 ns, three 0.5 dB apart across each point, and short levels up to
 +3 dBm for the peak PAE and saturated output.
+
+The model bench runs an .sp run, a .noise run (whose output noise is checked to hold the rppd
+resistors' share, about 7 %) and a 60 GHz ac point with a current into PIN. Then three runs go side
+by side: the driver block at -60 dBm and four short levels, the whole driver held 10 ns near 4 dBm
+out, and the power block, whose ramp places six held levels of 10 ns around its 4 dBm point and its
+OP1dB, shared by three runs. Every transient runs on KLU with one thread. The EVM record is 2 training
+and 20 data symbols, fixed seeds for the record and the noise.
 
 ## Use
 
@@ -152,6 +183,8 @@ Longer runs are make targets whose results are committed in `runs/`:
 | make crossings | runs/crossings.csv | every bench once at the four crossings of the specification's ranges |
 | make powerup | runs/powerup.csv | supply ramp from 0 V, PD release and the four trim codes at 27 C and 85 C |
 | make mismatch-power | runs/mismatch_power.csv | the power bench at ss_hot over the 20 mismatch seeds |
+| make schematic-s22 | runs/schematic_s22.csv | S-parameters at tt of the schematic, with and without the extraction's capacitance, against the extracted core |
+| make plots | doc/*.png, doc/datasheet_rows.rst | the datasheet's curves and row table from the last `make check` |
 
 The crossings, power-up and mismatch power runs were made on the extracted core, the crossings and
 the mismatch power run on commit 0b99e0c and the power-up on commit a9f5122, which differs from it
