@@ -5,12 +5,11 @@ import math
 import os
 import re
 import sys
-from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
 
-from . import benches, measure, model, ofdm
+from . import benches, measure, model, ofdm, power
 from .power import SimulationError, deck, simulate, transient
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -437,16 +436,7 @@ def run(folder, header, netlist):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        print(f"error: {', '.join(missing)} not set; the sign-off runs this bench", file=sys.stderr)
-        return 2
-    try:
-        run(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    except (SimulationError, BenchError, measure.MeasureError, model.ModelError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return power.command(run, (SimulationError, BenchError, measure.MeasureError, model.ModelError, ValueError))
 
 
 if __name__ == "__main__":

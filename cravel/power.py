@@ -113,17 +113,22 @@ def run(folder, header, netlist):
     benches.power(folder, levels)
 
 
-def main():
+def command(run, failures=(SimulationError, measure.MeasureError)):
+    """Runs a command bench in the sign-off's folder with its header and cells; 1 on a failure, 2 outside it."""
     missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
     if missing:
         print(f"error: {', '.join(missing)} not set; the sign-off runs this bench", file=sys.stderr)
         return 2
     try:
         run(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    except (SimulationError, measure.MeasureError) as error:
+    except failures as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def main():
+    return command(run)
 
 
 if __name__ == "__main__":

@@ -5,12 +5,11 @@ each, in folders of their own.
 """
 
 import concurrent.futures
-import os
 import sys
 from pathlib import Path
 
-from . import benches, measure
-from .power import SimulationError, deck, simulate, transient
+from . import benches
+from .power import command, deck, simulate, transient
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "stress.sp"
@@ -45,16 +44,7 @@ def run(folder, header, netlist):
 
 
 def main():
-    missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(name)]
-    if missing:
-        print(f"error: {', '.join(missing)} not set; the sign-off runs this bench", file=sys.stderr)
-        return 2
-    try:
-        run(Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
-    except (SimulationError, measure.MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    return 0
+    return command(run)
 
 
 if __name__ == "__main__":

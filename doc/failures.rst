@@ -106,15 +106,17 @@ Ballast fault raised the model's OP1dB
 
 The planned circuit fault, the power stage's ballast drawn and netlisted ten times too large (RBP
 0.5 um wide, 394 ohm), was expected to collapse the bias under drive and take the model's OP1dB at
-ss_hot under 4 dBm. It did the opposite: 5.86 dBm against 5.01 dBm without it, with S21 at ss_hot
-17.5 dB against 15.7 dB (``signoff sim signoff/cravel.toml model --corner ss_hot`` on a patched
-copy). The 40 ohm ballast runs from VB, an RF ground, to PB, so it loads the power stage's base at
-60 GHz, and a larger one loads it less. At ss_hot the 1 dB point is set by the collector swing at
-1.14 V, not by the bias current: with IREF1 and IREF2 swapped at the core's pins, which halves the
-power stage's current, the model's OP1dB at ss_hot read 5.76 dBm, and with the bias cells' RIN ten
-times too large it read 5.07 dBm. The ballast fault stays in the sign-off as a listed miss, and a
-decimal slip in the power stage's X2 inductor (225 pH for 22.5 pH), which takes the model's OP1dB at
-ss_hot to -10.8 dBm, is caught on the same row.
+ss_hot under 4 dBm. It did the opposite: 5.86 dBm against 5.01 dBm without it, with the model's
+small-signal gain at ss_hot 17.5 dB against 15.7 dB (fault ``ballast_power`` in the sign-off on
+commit 8f3e971). The 40 ohm ballast runs from VB, an RF ground, to PB, so it loads the power stage's
+base at 60 GHz, and a larger one loads it less. At ss_hot the 1 dB point is set by the collector
+swing at 1.14 V, not by the bias current. Two other slips in the bias were tried with
+``signoff sim signoff/cravel.toml model --corner ss_hot`` on patched copies of the tree before commit
+910a971: with IREF1 and IREF2 swapped at the core's pins, which halves the power stage's current, the
+model's OP1dB at ss_hot read 5.76 dBm, and with the bias cells' RIN ten times too large it read
+5.07 dBm. The ballast fault stays in the sign-off as a listed miss, and a decimal slip in the power
+stage's X2 inductor (225 pH for 22.5 pH), which takes the model's OP1dB at ss_hot to -10.8 dBm, is
+caught on the same row (fault ``x2_power``).
 
 Model ramp started compressed
 -----------------------------
@@ -123,3 +125,14 @@ The first power-block ramp of the model bench started at the input that gives 3 
 Under the X2 slip the power block was already 3.5 dB compressed there, so no 1 dB point could be found
 and the bench stopped. The ramp now starts 10 dB under the 4 dBm point and rises at 4 dB/ns to 11 dB
 over it, and the held levels are placed from OP1dB first.
+
+Sign-off at its 30 minutes
+--------------------------
+
+With the model bench added, the whole driver's sign-off on commit 910a971 ran for 1783 s. The stress
+runs of the project's own row ``bias_drift_corners`` started last and each ran its two 30 ns
+transients one after the other for about 10 minutes, and the two model faults ran after every row.
+The stress bench is now a command bench that runs both transients side by side, with the same figures
+(vce_peak 2.33993 V and current drift 2.1801 % at ff_cold and 85 C before and after), and the model
+bench splits its power block's held levels over three runs. The sign-off on commit 8f3e971 ran for
+1415 s.

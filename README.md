@@ -21,9 +21,11 @@ small-signal gain and output power. Each stage is biased by its own diode-connec
 ## Results
 
 Every transistor figure below is from the extracted core: the drawn cravel_core, extracted with
-capacitance only, inside the SPICE assembly with its drawn wiring inductance. They were made by
-`signoff run` through `make check` on a clean clone of commit 1e9be70, whose two sign-offs ran for
-1795 s. Mismatch rows ran 20 fixed-seed samples at tt.
+capacitance only, inside the SPICE assembly with its drawn wiring inductance, and every model figure
+from the behavioural model fitted on it. They were made by `signoff run` through `make check` on a
+clean clone of commit 8f3e971 (`.ci/run` with an empty HOME), whose two sign-offs ran for 1415 s.
+Mismatch rows ran 20 fixed-seed samples at tt. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+gives the same run's figures at every corner, the band figures and the main curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
@@ -52,10 +54,14 @@ within the 1 dB row, and OP1dB between 4.48 and 5.35 dBm.
 The peak collector-emitter voltage at 1.26 V, ff_cold, 0 dBm available drive is 2.43 V at -20 C and
 2.34 V at 85 C, against the 3.0 V limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2
 process specification, section 3.1. Ten percent more reference current raises the average collector
-current at that drive by 1.4 % at -20 C and 2.2 % at 85 C, and by 2.2, 2.5 and 2.5 % at tt, ss_hot
-and ss_cold (stress bench). The sign-off on commit 1e9be70 also ran the stress bench at ff_cold for the
-row at every corner, the same run as the one at -20 C. The commit after it states that row at the
-other three corners, which saves that run and has not been run whole since.
+current at that drive by 1.3 % at -20 C and 2.2 % at 85 C, and by 2.2, 2.5 and 2.5 % at tt, ss_hot
+and ss_cold (stress bench). At that drive the power stage's collector current averages 40.0 mA at
+-20 C and 34.8 mA at 85 C, 2.50 and 2.18 mA a unit (the stress bench's waveforms in the same run).
+With trim code 11 at -20 C it is 42.8 mA, 2.68 mA a unit, and the driver's 2.58 mA a unit
+(`signoff sim signoff/cravel.toml stress --corner ff_cold --at temp=-20` on a copy of commit 8f3e971
+whose stress deck holds TRIM1 high). Every unit stays under the 3.2 mA that the eight emitter Via1
+cuts of the kit's npn13G2 cell carry at the 0.4 mA a via of JMAXVIA1 in the SG13G2 process
+specification's current-density table.
 
 The behavioural model (`cravel/model.py`) is fitted at each corner from block runs on the extracted
 core: the driver block read at PIN, the power block driven by a current into PIN with the idle driver
@@ -65,10 +71,10 @@ to.
 
 | model figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain error near 4 dBm out | at most 0.5 dB | 0.036 | 0.066 | 0.051 | 0.004 |
-| OP1dB of the model | at least 4 dBm at ss_hot | 7.40 | 5.01 | 6.02 | 9.09 |
-| EVM, 64-QAM OFDM at OP1dB - 8 dB, equalised | at most -25 dB | -34.7 | -34.2 | -35.0 | -34.6 |
-| EVM after one gain and one delay, no equaliser | | -27.3 | -26.2 | -26.7 | -29.9 |
+| gain error near 4 dBm out | at most 0.5 dB | 0.036 | 0.066 | 0.051 | 0.005 |
+| OP1dB of the model | at least 4 dBm at ss_hot | 7.41 | 5.01 | 6.01 | 9.09 |
+| EVM, 64-QAM OFDM at OP1dB - 8 dB, equalised | at most -25 dB | -34.7 | -34.2 | -35.0 | -34.7 |
+| EVM after one gain and one delay, no equaliser | | -27.3 | -26.2 | -26.7 | -30.0 |
 
 The model's OP1dB lies within 0.2 dB of the power bench's at every corner. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), says what each EVM figure covers.
