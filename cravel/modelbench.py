@@ -70,6 +70,8 @@ RAMP_PERIODS = 3
 HELD_AROUND_OP1DB = (-0.75, 0.0, 0.75, 2.5)
 HELD_AROUND_4DBM = (-1.0, 0.0)
 HELD_SPACING = 0.5
+HELD_FILLERS = (-1.5, 1.5, -2.25, 3.5)
+HELD_COUNT = 6
 SHORT_UNDER = (-30.0, -6.0)
 SHORT_OVER = (2.5, 5.0)
 POWER_RUNS = 3
@@ -273,13 +275,13 @@ def ramp(folder, header, netlist, z21, delay):
 
 
 def place(at_four, at_one):
-    """Held levels around OP1dB first, then those around 4 dBm out that keep their spacing."""
+    """Held levels around OP1dB first, then those around 4 dBm out, then fillers, each keeping its spacing."""
     held = [at_one + step for step in HELD_AROUND_OP1DB]
-    if at_four is not None:
-        for step in HELD_AROUND_4DBM:
-            level = at_four + step
-            if all(abs(level - other) >= HELD_SPACING for other in held):
-                held.append(level)
+    candidates = [at_four + step for step in HELD_AROUND_4DBM] if at_four is not None else []
+    candidates += [at_one + step for step in HELD_FILLERS]
+    for level in candidates:
+        if len(held) < HELD_COUNT and all(abs(level - other) >= HELD_SPACING for other in held):
+            held.append(level)
     return sorted(round(level, 3) for level in held)
 
 

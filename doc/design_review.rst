@@ -66,8 +66,9 @@ named instead.
    * - CI budget missed the model fault
      - A fault on a model row reruns the model at every corner.
      - costs time
-     - Model sweeps capped at 30 points; budget rebooked.
-     - the wall time that ``.ci/run`` prints; the model is pending (``model``)
+     - Model sweeps capped at 30 points; budget rebooked. The model's fault rows are stated at ss_hot
+       alone (``model_op1db``), so each model fault reruns one corner.
+     - the wall time that ``.ci/run`` prints (1415 s on commit 8f3e971, faults 234 s of it)
    * - Unmodelled collector wiring
      - +10 pH in both X2 takes the amplifier's mu from 1.07 to 0.67 near 57 GHz, and the extraction
        is capacitance only.

@@ -3,13 +3,13 @@ import pytest
 from cravel import modelbench
 
 
-def test_held_levels_around_op1db_come_first_and_keep_their_spacing():
+def test_six_held_levels_around_op1db_first_and_spaced():
     held = modelbench.place(4.2, 9.2)
     assert held == [3.2, 4.2, 8.45, 9.2, 9.95, 11.7]
     close = modelbench.place(4.2, 4.5)
-    assert close == [3.2, 3.75, 4.5, 5.25, 7.0]
+    assert close == [3.2, 3.75, 4.5, 5.25, 6.0, 7.0]
     assert all(later - earlier >= modelbench.HELD_SPACING for earlier, later in zip(close, close[1:]))
-    assert modelbench.place(None, 4.5) == [3.75, 4.5, 5.25, 7.0]
+    assert modelbench.place(None, 4.5) == [3.0, 3.75, 4.5, 5.25, 6.0, 7.0]
 
 
 def test_levels_follow_each_other():

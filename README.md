@@ -158,8 +158,8 @@ amplitude ramp that locates the 4 dBm output point and OP1dB, then the sweep: -6
 2.5 ns each, six levels held 10 ns, three 0.5 dB apart across each point, and short levels up to
 +3 dBm for the peak PAE and saturated output.
 
-The model bench runs an .sp run, a .noise run (whose output noise is checked to hold the rppd
-resistors' share, about 7 %) and a 60 GHz ac point with a current into PIN. Then three runs go side
+The model bench runs an .sp run, a .noise run (whose output noise must include the rppd
+resistors, about 7 % of it) and a 60 GHz ac point with a current into PIN. Then three runs go side
 by side: the driver block at -60 dBm and four short levels, the whole driver held 10 ns near 4 dBm
 out, and the power block, whose ramp places six held levels of 10 ns around its 4 dBm point and its
 OP1dB, shared by three runs. Every transient runs on KLU with one thread. The EVM record is 2 training
@@ -190,7 +190,7 @@ Longer runs are make targets whose results are committed in `runs/`:
 | make powerup | runs/powerup.csv | supply ramp from 0 V, PD release and the four trim codes at 27 C and 85 C |
 | make mismatch-power | runs/mismatch_power.csv | the power bench at ss_hot over the 20 mismatch seeds |
 | make schematic-s22 | runs/schematic_s22.csv | S-parameters at tt of the schematic, with and without the extraction's capacitance, against the extracted core |
-| make plots | doc/*.png, doc/datasheet_rows.rst | the datasheet's curves and row table from the last `make check` |
+| make plots | doc/*.png, doc/datasheet_rows.rst, doc/datasheet_corners.rst | the datasheet's curves and tables from the last `make check` |
 
 The crossings, power-up and mismatch power runs were made on the extracted core, the crossings and
 the mismatch power run on commit 0b99e0c and the power-up on commit a9f5122, which differs from it
