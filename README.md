@@ -24,7 +24,9 @@ Every transistor figure below is from the extracted core: the drawn cravel_core,
 capacitance only, inside the SPICE assembly with its drawn wiring inductance, and every model figure
 from the behavioural model fitted on it. They were made by `signoff run` through `make check` on a
 clean clone of commit 8f3e971 (`.ci/run` with an empty HOME), whose two sign-offs ran for 1415 s.
-Mismatch rows ran 20 fixed-seed samples at tt. The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+Mismatch rows ran 20 fixed-seed samples at tt. The same check on a clean clone of commit 38c0051,
+which changed no bench's figures, gave identical values in 1109 s. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst),
 gives the same run's figures at every corner, the band figures and the main curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
