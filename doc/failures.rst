@@ -123,7 +123,8 @@ Model ramp started compressed
 
 The first power-block ramp of the model bench started at the input that gives 3 dBm of linear output.
 Under the X2 slip the power block was already 3.5 dB compressed there, so no 1 dB point could be found
-and the bench stopped. The ramp now starts 10 dB under the 4 dBm point and rises at 4 dB/ns to 11 dB
+and the bench stopped (``signoff sim signoff/cravel.toml model --corner ss_hot`` on a patched copy of
+the tree before commit 910a971). The ramp now starts 10 dB under the 4 dBm point and rises at 4 dB/ns to 11 dB
 over it, and the held levels are placed from OP1dB first.
 
 Sign-off at its 30 minutes

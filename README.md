@@ -81,7 +81,7 @@ to.
 The model's OP1dB lies within 0.2 dB of the power bench's at every corner. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), says what each EVM figure covers.
 
-The band figures come from the sparam bench at 50 MHz steps. At tt S21 peaks near 56.3 GHz, its 1 dB
+The band figures come from the sparam bench at 50 MHz steps, in the sign-off on commit 8f3e971. At tt S21 peaks near 56.3 GHz, its 1 dB
 band runs from 53.8 to 59.4 GHz and its 3 dB band from 52.1 to 62.1 GHz, so 60 GHz lies at the upper
 1 dB edge. The group delay at 60 GHz is 42.5 ps. From 57 to 66 GHz S22 stays at or under -14.3 dB,
 but S11 rises to -4.6 dB away from 60 GHz. Every row of the specification is stated at 60 GHz, and the
