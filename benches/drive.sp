@@ -5,7 +5,7 @@
 xdut rfin rfout vccdut 0 iref1dut iref2dut pd trim1 trim0 cravel_pa
 
 xfeed vcc supply_feed vdd_level={vdd}
-xref1 vcc iref1 iref_source iref=0.75m
+xref1 vcc iref1 iref_source iref=0.9m
 xref2 vcc iref2 iref_source iref=1.5m
 vammvcc vcc vccdut 0
 vammref1 iref1 iref1dut 0

@@ -8,7 +8,7 @@ xdut rfin rfout vccdut 0 iref1dut iref2dut pd trim1 trim0 cravel_pa
 vsupply vsrc 0 pwl(0 {vdd} 1n {vdd} 1.05n {1.05*vdd})
 rfeed vsrc vmid 0.5
 lfeed vmid vcc 1n
-xref1 vcc iref1 iref_source iref=0.75m
+xref1 vcc iref1 iref_source iref=0.9m
 xref2 vcc iref2 iref_source iref=1.5m
 vammvcc vcc vccdut 0
 vammref1 iref1 iref1dut 0
@@ -29,18 +29,5 @@ rtrim0 trim0src trim0 1k
 rsource rfin 0 50
 rload rfout 0 50
 
-.tran 0.5p 20n 0 0.5p
-
-.control
-* KLU runs this transient 1.2 to 1.5 times faster than Sparse 1.3
-option klu
-save v(rfout) v(vccdut) i(vammvcc) i(vammref1) i(vammref2)
-run
-let pdc = v(vccdut)*(i(vammvcc) + i(vammref1) + i(vammref2))
-meas tran dc_power_w avg pdc from=0.5n to=1n
-meas tran vout_pp pp v(rfout) from=18n to=20n
-let dc_power_mw = 1000*dc_power_w
-let vout_pp_mv = 1000*vout_pp
-print dc_power_mw vout_pp_mv
-.endc
+* cravel.quiet adds the analysis of each run here
 .end

@@ -5,7 +5,7 @@
 xdut rfin rfout vcc 0 iref1 iref2 pd trim1 trim0 cravel_pa
 
 xfeed vcc supply_feed vdd_level={vdd}
-xref1 vcc iref1 iref_source iref=0.75m
+xref1 vcc iref1 iref_source iref=0.9m
 xref2 vcc iref2 iref_source iref=1.5m
 
 * start each HBT with current flowing, so the operating point needs no gmin stepping

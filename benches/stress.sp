@@ -1,11 +1,11 @@
-* cravel stress: full drive (0 dBm available) for 30 ns, at the nominal reference current or 10 % more
+* cravel stress: full drive (+3 dBm available) for 30 ns, at the nominal reference current or 10 % more
 .include fixture.spice
 .include ../netlist/cravel_pa.spice
 
 xdut rfin rfout vccdut 0 iref1dut iref2dut pd trim1 trim0 cravel_pa
 
 xfeed vcc supply_feed vdd_level={vdd}
-xref1 vcc iref1 iref_source iref=0.75m scale={iref_scale}
+xref1 vcc iref1 iref_source iref=0.9m scale={iref_scale}
 xref2 vcc iref2 iref_source iref=1.5m scale={iref_scale}
 vammvcc vcc vccdut 0
 vammref1 iref1 iref1dut 0
@@ -14,18 +14,18 @@ vammref2 iref2 iref2dut 0
 * start each HBT with current flowing, so the operating point needs no gmin stepping
 .nodeset v(xdut.db)=0.88 v(xdut.pb)=0.9 v(xdut.xcore.vbd)=0.9 v(xdut.xcore.vbp)=0.91 v(iref1)=0.9 v(iref2)=0.92 v(vcc)=1.19 v(xdut.pout)=1.18 v(xdut.pin)=1.18 v(xdut.dout)=1.18
 
-* static pins: pd low, trim code 01
+* static pins: pd low, trim code from cravel.stress (01 unless the sign-off sets trim)
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-vtrim1 trim1src 0 0
+vtrim1 trim1src 0 {trim1_state*vdd}
 rtrim1 trim1src trim1 1k
-vtrim0 trim0src 0 {vdd}
+vtrim0 trim0src 0 {trim0_state*vdd}
 rtrim0 trim0src trim0 1k
 
-* 0 dBm available from 50 ohm, rising over 100 ps
-bsource emf 0 v = 0.632456*min(time/100p, 1)*sin(2*pi*60e9*time)
+* +3 dBm available from 50 ohm, rising over 100 ps
+bsource emf 0 v = 0.893367*min(time/100p, 1)*sin(2*pi*60e9*time)
 rsource emf rfin 50
 rload rfout 0 50
 
-* cravel.stress adds iref_scale and the analysis of each run here
+* cravel.stress adds iref_scale, trim1_state, trim0_state and the analysis of each run here
 .end

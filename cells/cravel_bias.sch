@@ -11,7 +11,7 @@ C {opin.sym} -400 -210 0 0 {name=p4 lab=VB}
 C {ipin.sym} -400 -180 0 0 {name=p5 lab=PD}
 C {ipin.sym} -400 -150 0 0 {name=p6 lab=TRIM1}
 C {ipin.sym} -400 -120 0 0 {name=p7 lab=TRIM0}
-T {scale 1 is the driver (0.75 mA reference), scale 2 the power stage (1.5 mA)} -420 -380 0 0 0.25 0.25 {}
+T {scale 1.2 is the driver (0.9 mA reference), scale 2 the power stage (1.5 mA)} -420 -380 0 0 0.25 0.25 {}
 T {Each reference must copy the degeneration of its own stage's unit, so the} -420 -355 0 0 0.2 0.2 {}
 T {one cell takes scale as a parameter. Every width follows it.} -420 -340 0 0 0.2 0.2 {}
 T {reference} -40 -200 0 0 0.25 0.25 {}
@@ -34,7 +34,7 @@ b=0
 m=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l12 sig_type=std_logic lab=E}
 C {lab_pin.sym} 20 30 0 0 {name=l13 sig_type=std_logic lab=GND}
-T {33.3 / 16.7 ohm, same Ie Re as the units} 40 -40 0 0 0.2 0.2 {}
+T {27.8 / 16.7 ohm, same Ie Re as the units} 40 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -100 -100 0 0 {name=RBASE
 w=1u
 l='1.8u*scale'
@@ -45,7 +45,7 @@ b=0
 m=1}
 C {lab_pin.sym} -100 -130 0 0 {name=l14 sig_type=std_logic lab=VB}
 C {lab_pin.sym} -100 -70 0 0 {name=l15 sig_type=std_logic lab=BASE}
-T {535 ohm / 1 kohm, base current correction} -330 -185 0 0 0.2 0.2 {}
+T {640 ohm / 1 kohm, base current correction} -330 -185 0 0 0.2 0.2 {}
 T {The reference base current through it lifts VB by} -330 -170 0 0 0.2 0.2 {}
 T {about what the units' base current costs.} -330 -155 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 -250 0 0 {name=RIN
@@ -58,7 +58,7 @@ b=0
 m=1}
 C {lab_pin.sym} -200 -280 0 0 {name=l16 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -200 -220 0 0 {name=l17 sig_type=std_logic lab=VB}
-T {16.7 / 8.3 ohm, parts the pin from VB} -180 -300 0 0 0.2 0.2 {}
+T {13.9 / 8.3 ohm, parts the pin from VB} -180 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=CVB
 model=cap_cmim
 w=36u
@@ -95,7 +95,7 @@ b=0
 m=1}
 C {lab_pin.sym} -380 270 0 0 {name=l24 sig_type=std_logic lab=DOWN}
 C {lab_pin.sym} -380 330 0 0 {name=l25 sig_type=std_logic lab=GND}
-T {7.8 / 3.9 kohm, diverts about 14 % of IREF} -360 260 0 0 0.2 0.2 {}
+T {6.5 / 3.9 kohm, diverts about 14 % of IREF} -360 260 0 0 0.2 0.2 {}
 T {wide, so RDOWN sets the current} -340 175 0 0 0.2 0.2 {}
 T {trim up, TRIM1 high} -40 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 170 0 0 {name=MUPOFF
@@ -125,8 +125,8 @@ b=0
 m=1}
 C {lab_pin.sym} 20 230 0 0 {name=l30 sig_type=std_logic lab=FEED}
 C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=UP}
-T {1.6 kohm / 530 ohm, lifts the reference emitter for +30 %} 60 225 0 0 0.2 0.2 {}
-T {The power stage needs more lift because the intrinsic re} 60 240 0 0 0.2 0.2 {}
+T {1.2 kohm / 530 ohm, lifts the reference emitter for +30 %} 60 225 0 0 0.2 0.2 {}
+T {A denser stage needs more lift because the intrinsic re} 60 240 0 0 0.2 0.2 {}
 T {is a larger part of its units' emitter resistance.} 60 255 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MUP
 l=0.13u

@@ -26,7 +26,7 @@ C {iopin.sym} -700 140 0 0 {name=p19 lab=PE}
 C {iopin.sym} -700 170 0 0 {name=p20 lab=DV}
 T {bias} -500 -480 0 0 0.25 0.25 {}
 C {cravel_bias.sym} -400 -400 0 0 {name=XBD
-scale=1}
+scale=1.2}
 C {lab_pin.sym} -480 -400 0 0 {name=l20 sig_type=std_logic lab=VCC}
 C {lab_pin.sym} -480 -380 0 0 {name=l21 sig_type=std_logic lab=GND}
 C {lab_pin.sym} -480 -360 0 0 {name=l22 sig_type=std_logic lab=IREF1}
@@ -43,7 +43,7 @@ C {lab_pin.sym} -480 -90 0 0 {name=l30 sig_type=std_logic lab=PD}
 C {lab_pin.sym} -480 -70 0 0 {name=l31 sig_type=std_logic lab=TRIM1}
 C {lab_pin.sym} -480 -50 0 0 {name=l32 sig_type=std_logic lab=TRIM0}
 C {lab_pin.sym} -320 -150 2 0 {name=l33 sig_type=std_logic lab=VBP}
-T {driver reference, 0.75 mA} -330 -440 0 0 0.2 0.2 {}
+T {driver reference, 0.9 mA} -330 -440 0 0 0.2 0.2 {}
 T {power stage reference, 1.5 mA} -330 -190 0 0 0.2 0.2 {}
 T {ballast, one per stage as the bases are joined} -500 100 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} -400 200 0 0 {name=RBD
@@ -74,8 +74,8 @@ T {because 12.5 ohm on the base would cost 4 dB of U. The power ballast loads PB
 T {embedding capacitors, sizes set by the stage solution} -500 350 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -400 450 0 0 {name=C_X1D
 model=cap_cmim
-w=8.01u
-l=8.01u
+w=10.55u
+l=10.55u
 m=1
 spiceprefix=X}
 C {lab_pin.sym} -400 420 0 0 {name=l38 sig_type=std_logic lab=DIN}
@@ -104,9 +104,9 @@ m=1
 spiceprefix=X}
 C {lab_pin.sym} 50 420 0 0 {name=l44 sig_type=std_logic lab=PIN}
 C {lab_pin.sym} 50 480 0 0 {name=l45 sig_type=std_logic lab=PX3}
-T {X1D 98 fF, X1 of the driver set X2 = 6.5 ohm; X1P 280 fF, X1 of the power set X2 = 8.5 ohm} -400 510 0 0 0.2 0.2 {}
+T {X1D 169 fF, X1 of the driver set X2 = 6.0 ohm; X1P 280 fF, X1 of the power set X2 = 8.5 ohm} -400 510 0 0 0.2 0.2 {}
 T {X3D and X3P 500 fF, the DC blocks of X3, whose inductors lie outside} -400 525 0 0 0.2 0.2 {}
-T {driver, 8 units at 0.75 mA, one instance each for its own mismatch draw} 0 -480 0 0 0.25 0.25 {}
+T {driver, 8 units at 0.9 mA, one instance each for its own mismatch draw} 0 -480 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -400 0 0 {name=QD1
 model=npn13G2
 spiceprefix=X
@@ -116,7 +116,7 @@ C {lab_pin.sym} -20 -400 0 0 {name=l47 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 20 -370 2 0 {name=l48 sig_type=std_logic lab=ED1}
 C {lab_pin.sym} 20 -400 2 0 {name=l49 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 20 -300 0 0 {name=RED1
-w=6u
+w=7.2u
 l=0.5u
 model=rppd
 body=GND
@@ -134,7 +134,7 @@ C {lab_pin.sym} 100 -400 0 0 {name=l53 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 140 -370 2 0 {name=l54 sig_type=std_logic lab=ED2}
 C {lab_pin.sym} 140 -400 2 0 {name=l55 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 140 -300 0 0 {name=RED2
-w=6u
+w=7.2u
 l=0.5u
 model=rppd
 body=GND
@@ -152,7 +152,7 @@ C {lab_pin.sym} 220 -400 0 0 {name=l59 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 260 -370 2 0 {name=l60 sig_type=std_logic lab=ED3}
 C {lab_pin.sym} 260 -400 2 0 {name=l61 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 260 -300 0 0 {name=RED3
-w=6u
+w=7.2u
 l=0.5u
 model=rppd
 body=GND
@@ -170,7 +170,7 @@ C {lab_pin.sym} 340 -400 0 0 {name=l65 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 380 -370 2 0 {name=l66 sig_type=std_logic lab=ED4}
 C {lab_pin.sym} 380 -400 2 0 {name=l67 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 380 -300 0 0 {name=RED4
-w=6u
+w=7.2u
 l=0.5u
 model=rppd
 body=GND
@@ -188,7 +188,7 @@ C {lab_pin.sym} 460 -400 0 0 {name=l71 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 500 -370 2 0 {name=l72 sig_type=std_logic lab=ED5}
 C {lab_pin.sym} 500 -400 2 0 {name=l73 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 500 -300 0 0 {name=RED5
-w=6u
+w=7.2u
 l=0.5u
 model=rppd
 body=GND
@@ -206,7 +206,7 @@ C {lab_pin.sym} 580 -400 0 0 {name=l77 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 620 -370 2 0 {name=l78 sig_type=std_logic lab=ED6}
 C {lab_pin.sym} 620 -400 2 0 {name=l79 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 620 -300 0 0 {name=RED6
-w=6u
+w=7.2u
 l=0.5u
 model=rppd
 body=GND
@@ -224,7 +224,7 @@ C {lab_pin.sym} 700 -400 0 0 {name=l83 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 740 -370 2 0 {name=l84 sig_type=std_logic lab=ED7}
 C {lab_pin.sym} 740 -400 2 0 {name=l85 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 740 -300 0 0 {name=RED7
-w=6u
+w=7.2u
 l=0.5u
 model=rppd
 body=GND
@@ -242,7 +242,7 @@ C {lab_pin.sym} 820 -400 0 0 {name=l89 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 860 -370 2 0 {name=l90 sig_type=std_logic lab=ED8}
 C {lab_pin.sym} 860 -400 2 0 {name=l91 sig_type=std_logic lab=GND}
 C {sg13g2_pr/rppd.sym} 860 -300 0 0 {name=RED8
-w=6u
+w=7.2u
 l=0.5u
 model=rppd
 body=GND
@@ -251,7 +251,7 @@ b=0
 m=1}
 C {lab_pin.sym} 860 -330 0 0 {name=l92 sig_type=std_logic lab=ED8}
 C {lab_pin.sym} 860 -270 0 0 {name=l93 sig_type=std_logic lab=DE}
-T {33.3 ohm per unit, 25 mV at 0.75 mA as in the reference} 0 -240 0 0 0.2 0.2 {}
+T {27.8 ohm per unit, 25 mV at 0.9 mA as in the reference} 0 -240 0 0 0.2 0.2 {}
 T {power stage, 16 units at 1.5 mA} 0 -180 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=QP1
 model=npn13G2

@@ -290,20 +290,43 @@ def power(folder, levels=None):
               f"{out:+.2f} dBm out, gain {each:.2f} dB, PAE {efficiency:.1f} %")
 
 
+# stress bench
+# Each array's units share one extracted collector net fed by its stub, so the
+# stub's DC current divided by the unit count is a unit's average.
+UNITS = {"driver": 8, "power": 16}
+STRESS_WINDOW = 2e-9
+
+
+def stage_currents(table):
+    """Average collector current of each stage in A over the last 2 ns of the run."""
+    stop = table["time"][-1]
+    currents = {}
+    for stage in UNITS:
+        current = measure.mean(table["time"], table[f"ic_{stage}"], stop - STRESS_WINDOW, stop, FREQUENCY)
+        if not current > 0:
+            raise measure.MeasureError(f"the {stage} stage's average collector current is "
+                                       f"{1000 * current:.4g} mA, not positive")
+        currents[stage] = current
+    return currents
+
+
 def stress(folder, files=None):
     files = files or {name: folder / f"stress_{name}.txt" for name in ("nominal", "raised")}
+    if "nominal" not in files:
+        raise measure.MeasureError("the stress bench has no nominal run")
     figures = {}
-    for name in ("nominal", "raised"):
+    for name in files:
         table = measure.read_table(files[name],
                                    ["vce_driver", "vce_power", "vbe_driver", "vbe_power", "ic_driver", "ic_power"])
         stop = table["time"][-1]
-        inside = table["time"] >= stop - 2e-9
+        inside = table["time"] >= stop - STRESS_WINDOW
+        stages = stage_currents(table)
         figures[name] = {
             "vce_driver": measure.peak(table["vce_driver"][inside]),
             "vce_power": measure.peak(table["vce_power"][inside]),
             "vbe_reverse": -min(table["vbe_driver"][inside].min(), table["vbe_power"][inside].min()),
-            "ic": (measure.mean(table["time"], table["ic_driver"], stop - 2e-9, stop, FREQUENCY)
-                   + measure.mean(table["time"], table["ic_power"], stop - 2e-9, stop, FREQUENCY)),
+            "ic": sum(stages.values()),
+            "units": {stage: stages[stage] / UNITS[stage] for stage in UNITS},
         }
     nominal = figures["nominal"]
     _, highest = measure.worst({"driver": nominal["vce_driver"], "power": nominal["vce_power"]})
@@ -312,7 +335,12 @@ def stress(folder, files=None):
     say("vce_peak_power_v", nominal["vce_power"])
     say("vbe_reverse_v", nominal["vbe_reverse"])
     say("ic_drive_ma", 1000 * nominal["ic"])
-    say("ic_drift_pct", 100 * (figures["raised"]["ic"] / nominal["ic"] - 1))
+    say("unit_current_driver_ma", 1000 * nominal["units"]["driver"])
+    say("unit_current_power_ma", 1000 * nominal["units"]["power"])
+    _, largest = measure.worst(nominal["units"])
+    say("unit_current_ma", 1000 * largest)
+    if "raised" in figures:
+        say("ic_drift_pct", 100 * (figures["raised"]["ic"] / nominal["ic"] - 1))
 
 
 def operating_point(folder):

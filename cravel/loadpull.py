@@ -311,7 +311,7 @@ def deck(core, found, corner, load, source_admittance, available_dbm, data, stub
               "vsupply supply 0 {vdd}", f"rsupply supply vcc {SUPPLY_RESISTANCE:g}",
               f"cbypass vcc 0 {BYPASS_CAPACITANCE:g}",
               "vpd pd 0 0", "vtrim1 trim1 0 0", "vtrim0 trim0 0 {vdd}",
-              "iiref1 vcc iref1 0.75m", "iiref2 vcc iref2 1.5m", "",
+              "iiref1 vcc iref1 0.9m", "iiref2 vcc iref2 1.5m", "",
               "* driver idle, collector on an ideal choke", "lidle dc vcc 1u", "",
               "* power stage embedding and wiring"] + embedding
     lines += ["", "xcore " + " ".join(nodes[port] for port in stage.CORE_PORTS) + " cravel_core", ""]

@@ -73,6 +73,10 @@ class Stage:
     def __call__(self, x):
         return self.gain_of(np.abs(x)) * x
 
+    def drop_db(self, amplitude):
+        """Gain drop in dB at an input amplitude from the small-signal gain, that of the lowest level."""
+        return float(20 * np.log10(abs(self.gain[0]) / abs(self.gain_of(amplitude))))
+
 
 class Model:
     def __init__(self, driver, power, offset, response, noise_density):
@@ -136,6 +140,19 @@ class Model:
             return measure.output_1db(outputs, gain, gain[0])
         except measure.MeasureError as error:
             raise ModelError(f"the model's OP1dB: {error}") from None
+
+    def compression_shares(self, available_dbm):
+        """Gain drop of each stage in dB from its small-signal gain, at one available input.
+
+            driver share = 20 log|G1(0)| - 20 log|G1(|x|)|
+            power share  = 20 log|G2(0)| - 20 log|G2(|v|)|,  v = G1(|x|) x
+        """
+        x = math.sqrt(1e-3 * 10 ** (available_dbm / 10))
+        v = self.driver(x)
+        return self.driver.drop_db(x), self.power.drop_db(abs(v))
+
+    def shares_at_op1db(self):
+        return self.compression_shares(self.input_for_output(self.op1db_dbm()))
 
     def input_for_output(self, output_dbm):
         """Available input in dBm at which the tone's output first reaches output_dbm."""

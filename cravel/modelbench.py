@@ -418,6 +418,9 @@ def run(folder, header, netlist):
 
     op1db = fitted.op1db_dbm()
     say("op1db_dbm", op1db)
+    driver_share, power_share = fitted.shares_at_op1db()
+    say("driver_share_db", driver_share)
+    say("power_share_db", power_share)
     try:
         at_four_dbm = fitted.input_for_output(4.0)
         say("compression_4dbm_db", float(fitted.gain_db(-60.0)[0] - fitted.gain_db(at_four_dbm)[0]))

@@ -26,7 +26,7 @@ STAGES = {
         "prefix": "D",
         "units": 8,
         "reference": "IREF1",
-        "current": 0.75e-3,
+        "current": 0.9e-3,
         # bias feed from the ballast: 113 ohm at 60 GHz, 0.6 ohm at DC
         "choke": 300e-12,
         "wiring": {

@@ -1,10 +1,14 @@
 """Stress bench at one corner, run by the sign-off as a command bench.
 
 Full drive with the nominal reference current and with 10 % more run side by side, one thread
-each, in folders of their own.
+each, in folders of their own. Where the sign-off sets a trim code (SIGNOFF_TRIM) only the nominal
+run is made, at that code.
 """
 
 import concurrent.futures
+import functools
+import math
+import os
 import sys
 from pathlib import Path
 
@@ -15,6 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "stress.sp"
 STOP = 30e-9
 SCALES = {"nominal": 1.0, "raised": 1.1}
+DEFAULT_TRIM = "01"
+TRIM_CODES = ("00", "01", "10", "11")
 SAVED = ["v(xdut.dc)", "v(xdut.de)", "v(xdut.pc)", "v(xdut.pe)", "v(xdut.db)", "v(xdut.pb)",
          "i(l.xdut.xlst1.l0)", "i(l.xdut.xlst2.l0)"]
 DERIVED = ["vce_driver = v(xdut.dc) - v(xdut.de)",
@@ -26,25 +32,52 @@ DERIVED = ["vce_driver = v(xdut.dc) - v(xdut.de)",
 WRITTEN = ["vce_driver", "vce_power", "vbe_driver", "vbe_power", "ic_driver", "ic_power"]
 
 
-def one(folder, header, netlist, name):
+class TrimError(ValueError):
+    pass
+
+
+def trim_code(text):
+    """The code 00, 01, 10 or 11 from the sign-off's parameter, which arrives as a number (11.0, 1.0)."""
+    try:
+        number = float(text)
+    except (TypeError, ValueError):
+        raise TrimError(f"trim code {text!r} is not a number") from None
+    code = f"{int(number):02d}" if math.isfinite(number) and number == int(number) else None
+    if code not in TRIM_CODES:
+        raise TrimError(f"trim code {text!r} is none of {', '.join(TRIM_CODES)}")
+    return code
+
+
+def stimulus(name, code):
+    return (f".param iref_scale = {SCALES[name]}\n"
+            f".param trim1_state = {code[0]} trim0_state = {code[1]}\n")
+
+
+def one(folder, header, netlist, name, code):
     part = folder / name
     part.mkdir(exist_ok=True)
     file = f"stress_{name}.txt"
-    text = deck(header, netlist, f".param iref_scale = {SCALES[name]}\n",
-                transient(STOP, SAVED, DERIVED, WRITTEN, file), TEMPLATE)
+    text = deck(header, netlist, stimulus(name, code), transient(STOP, SAVED, DERIVED, WRITTEN, file), TEMPLATE)
     simulate(part, name, text)
     return part / file
 
 
-def run(folder, header, netlist):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(SCALES)) as pool:
-        runs = {name: pool.submit(one, folder, header, netlist, name) for name in SCALES}
+def run(folder, header, netlist, code=None):
+    names = list(SCALES) if code is None else ["nominal"]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        runs = {name: pool.submit(one, folder, header, netlist, name, code or DEFAULT_TRIM) for name in names}
         files = {name: run.result() for name, run in runs.items()}
     benches.stress(folder, files)
 
 
 def main():
-    return command(run)
+    text = os.environ.get("SIGNOFF_TRIM")
+    try:
+        code = None if text is None else trim_code(text)
+    except TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return command(functools.partial(run, code=code))
 
 
 if __name__ == "__main__":

@@ -2,22 +2,28 @@
 # Sizes in um. They must equal the schematic's, because LVS compares them within 1 %.
 
 # embedding capacitors, set by the embedding solver's chosen sets
-set c_x1d 8.01  ;# X1 of the driver, 98 fF
+set c_x1d 10.55 ;# X1 of the driver, 169 fF
 set c_x3d 18.2  ;# DC block of the driver's X3, 500 fF
 set c_x1p 13.61 ;# X1 of the power stage, 280 fF
 set c_x3p 18.2  ;# DC block of the power stage's X3, 500 fF
 
+# quiescent current a unit, as a multiple of the 0.75 mA that sets the bias cell's
+# unit widths; the driver's 0.9 mA is the most that stays under the emitter vias'
+# 3.2 mA at full drive and trim code 11
+set density(d) 1.2
+set density(p) 2
+
 # emitter rppd of one unit, 25 mV at its quiescent current
-set re_driver 6.0 ;# 33.3 ohm at 0.75 mA
-set re_power 12.0 ;# 16.7 ohm at 1.5 mA
+set re_driver [expr {6.0 * $density(d)}] ;# 27.8 ohm at 0.9 mA
+set re_power [expr {6.0 * $density(p)}]  ;# 16.7 ohm at 1.5 mA
 
 # base ballast, one per stage
 set rb_driver 16.0 ;# 12.5 ohm, keeps the driver's DC base source under 150 ohm
 set rb_power 5.0   ;# 40 ohm, the same limit for the power stage
 
-# bias cells: d is the driver's (0.75 mA reference), p the power stage's (1.5 mA)
-set bias(d,scale) 1
-set bias(p,scale) 2
+# bias cells: d is the driver's (0.9 mA reference), p the power stage's (1.5 mA)
+set bias(d,scale) $density(d)
+set bias(p,scale) $density(p)
 foreach cell {d p} {
     set s $bias($cell,scale)
     set bias($cell,re_w) [expr {6.0 * $s}]      ;# same Ie Re as the units
@@ -30,9 +36,10 @@ foreach cell {d p} {
     set bias($cell,mup_w) [expr {10.0 * $s}]    ;# Ron small against RUP
     set bias($cell,mpd_w) [expr {4.0 * $s}]     ;# holds VB near 0.15 V in power-down
 }
-# the power stage needs more lift, as its intrinsic re is a larger part of the unit's
-set bias(d,rup_l) 5.8
-set bias(p,rup_l) 3.8
+# a denser stage needs more lift, as its intrinsic re is a larger part of the unit's
+foreach cell {d p} {
+    set bias($cell,rup_l) [expr {7.8 - 2.0 * $bias($cell,scale)}]
+}
 set rbase_w 1.0
 set rin_l 0.5
 set rdown_l 30.0

@@ -12,9 +12,9 @@ xcore VCC GND IREF1 IREF2 PD TRIM1 TRIM0 din dx3 dx1 db dc de pin px3 px1 pb pc 
 xlminshunt RFIN GND ind_q15 l=45p
 xlminseries RFIN din ind_q15 l=48p
 
-* driver embedding, set X2 = 6.5 ohm (X1 = -29.6 ohm in the core's C_X1D, X3 = +263 ohm)
-xlx3d dx3 dout ind_q15 l=714p
-xlx2d dcw dout ind_q15 l=17.2p
+* driver embedding, set X2 = 6.0 ohm (X1 = -17.5 ohm in the core's C_X1D, X3 = +220 ohm)
+xlx3d dx3 dout ind_q15 l=600p
+xlx2d dcw dout ind_q15 l=15.9p
 * bias choke: 113 ohm at 60 GHz keeps the 12.5 ohm ballast off the base
 xchoked dv db ind_q15 l=300p
 
@@ -22,7 +22,7 @@ xchoked dv db ind_q15 l=300p
 * its length, the halves in parallel, and one fed from an end counts at half its length
 * two 35 um Metal5 base straps fed at the input end, 14 um join bar, stack to the pad
 xlwbd dx1 db ind_q15 l={wire_scale*6p}
-* 31 um TopMetal1 collector strap fed at its middle, 8 TopVia2 to the pad; X2 is 6.9 times it
+* 31 um TopMetal1 collector strap fed at its middle, 8 TopVia2 to the pad; X2 is 6.4 times it
 xlwcd dc dcw ind_q15 l={wire_scale*2.5p}
 * two 30 um emitter bars fed at their middles, each pad to ground through about 2.5 pH
 xlwed de GND ind_q15 l={wire_scale*2.5p + emitter_extra}

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cravel import benches, measure, power
+from cravel import benches, measure, power, stress
 
 F0 = benches.FREQUENCY
 
@@ -228,13 +228,15 @@ def test_power_without_its_schedule_or_reference_fails(tmp_path):
         benches.power(tmp_path, [level._replace(held=False) for level in levels])
 
 
-def stress_file(path, driver, power):
+def stress_file(path, driver, power, ic_driver=0.006, ic_power=0.030, leave_out=()):
     time = np.linspace(0, 3e-9, 5761)
     swing = np.sin(2 * np.pi * F0 * time)
-    write_table(path, {"time": time, "vce_driver": 1.2 + (driver - 1.2) * swing,
-                       "vce_power": 1.2 + (power - 1.2) * swing, "vbe_driver": 0.9 - 0.5 * swing,
-                       "vbe_power": 0.9 - 1.1 * swing, "ic_driver": np.full_like(time, 0.006),
-                       "ic_power": np.full_like(time, 0.030)})
+    # the rectified ripple averages out over whole periods
+    columns = {"time": time, "vce_driver": 1.2 + (driver - 1.2) * swing,
+               "vce_power": 1.2 + (power - 1.2) * swing, "vbe_driver": 0.9 - 0.5 * swing,
+               "vbe_power": 0.9 - 1.1 * swing, "ic_driver": ic_driver * (1 + 0.8 * swing),
+               "ic_power": ic_power * (1 - 0.9 * np.cos(2 * np.pi * F0 * time))}
+    write_table(path, {name: values for name, values in columns.items() if name not in leave_out})
 
 
 @pytest.mark.parametrize("driver, power", [(2.1, 2.6), (2.6, 2.1)])
@@ -248,10 +250,85 @@ def test_stress_takes_the_worst_stage_in_both_orders(tmp_path, capsys, driver, p
     assert found["ic_drift_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_stress_drift_of_a_known_rise(tmp_path, capsys):
+    stress_file(tmp_path / "stress_nominal.txt", 2.0, 2.0, 0.006, 0.030)
+    stress_file(tmp_path / "stress_raised.txt", 2.0, 2.0, 0.0063, 0.0351)
+    benches.stress(tmp_path)
+    found = figures(capsys)
+    assert found["ic_drive_ma"] == pytest.approx(36.0, abs=1e-3)
+    assert found["ic_drift_pct"] == pytest.approx(15.0, abs=1e-3)
+
+
+# 8 driver units and 16 power units: stage currents in A, unit currents in mA
+@pytest.mark.parametrize("ic_driver, ic_power, driver_unit, power_unit, largest", [
+    (0.0208, 0.0384, 2.6, 2.4, 2.6),
+    (0.0176, 0.0448, 2.2, 2.8, 2.8),
+])
+def test_stress_unit_currents_take_the_worst_stage_in_both_orders(tmp_path, capsys, ic_driver, ic_power,
+                                                                   driver_unit, power_unit, largest):
+    stress_file(tmp_path / "stress_nominal.txt", 2.0, 2.0, ic_driver, ic_power)
+    stress_file(tmp_path / "stress_raised.txt", 2.0, 2.0, ic_driver, ic_power)
+    benches.stress(tmp_path)
+    found = figures(capsys)
+    assert found["unit_current_driver_ma"] == pytest.approx(driver_unit, abs=1e-3)
+    assert found["unit_current_power_ma"] == pytest.approx(power_unit, abs=1e-3)
+    assert found["unit_current_ma"] == pytest.approx(largest, abs=1e-3)
+
+
+def test_stress_trim_case_has_no_drift(tmp_path, capsys):
+    stress_file(tmp_path / "stress_nominal.txt", 2.1, 2.6, 0.0208, 0.0384)
+    benches.stress(tmp_path, {"nominal": tmp_path / "stress_nominal.txt"})
+    found = figures(capsys)
+    assert found["vce_peak_v"] == pytest.approx(2.6, abs=1e-3)
+    assert found["unit_current_ma"] == pytest.approx(2.6, abs=1e-3)
+    assert "ic_drift_pct" not in found
+
+
 def test_stress_without_its_second_run_fails(tmp_path):
     stress_file(tmp_path / "stress_nominal.txt", 2.0, 2.0)
     with pytest.raises(measure.MeasureError, match="no such"):
         benches.stress(tmp_path)
+
+
+def test_stress_without_a_current_column_fails(tmp_path):
+    stress_file(tmp_path / "stress_nominal.txt", 2.0, 2.0, leave_out=("ic_power",))
+    with pytest.raises(measure.MeasureError, match="no column ic_power"):
+        benches.stress(tmp_path, {"nominal": tmp_path / "stress_nominal.txt"})
+    with pytest.raises(measure.MeasureError, match="no nominal run"):
+        benches.stress(tmp_path, {"raised": tmp_path / "stress_nominal.txt"})
+
+
+def test_stress_with_a_reversed_current_fails(tmp_path):
+    stress_file(tmp_path / "stress_nominal.txt", 2.0, 2.0, -0.0208, 0.0384)
+    with pytest.raises(measure.MeasureError, match="driver stage.*not positive"):
+        benches.stress(tmp_path, {"nominal": tmp_path / "stress_nominal.txt"})
+
+
+@pytest.mark.parametrize("text, code", [("11", "11"), ("11.0", "11"), ("10", "10"), ("1.0", "01"), ("01", "01"),
+                                        ("0", "00")])
+def test_stress_trim_codes(text, code):
+    assert stress.trim_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["2", "12", "100", "1.5", "-1", "-11", "nan", "inf", "", "nokit", None])
+def test_stress_other_trim_codes_fail(text):
+    with pytest.raises(stress.TrimError):
+        stress.trim_code(text)
+
+
+def test_stress_deck_drives_three_dbm_at_the_trim_code():
+    source = [line for line in stress.TEMPLATE.read_text().splitlines() if line.startswith("bsource emf")]
+    assert len(source) == 1
+    amplitude = float(source[0].split("=")[1].split("*")[0])
+    assert measure.dbm(measure.available_power(amplitude)) == pytest.approx(3.0, abs=0.02)
+    assert ".param trim1_state = 1 trim0_state = 0" in stress.stimulus("nominal", "10")
+    assert ".param iref_scale = 1.1" in stress.stimulus("raised", "01")
+
+
+def test_stress_trim_from_the_environment(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TRIM", "3")
+    assert stress.main() == 1
+    assert "none of 00, 01, 10, 11" in capsys.readouterr().err
 
 
 def test_operating_point_log(tmp_path, capsys):

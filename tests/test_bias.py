@@ -5,7 +5,7 @@ import pytest
 from cravel import kit
 
 NETLIST = kit.ROOT / "build" / "netlist" / "cravel_core.spice"
-NOMINAL = {"driver": 6e-3, "power": 24e-3}
+NOMINAL = {"driver": 7.2e-3, "power": 24e-3}
 TRIM = {"00": 0.85, "01": 1.00, "10": 1.15, "11": 1.30}
 NOMINAL_TOLERANCE = 0.05
 STEP_TOLERANCE = 0.03
@@ -19,7 +19,7 @@ def deck():
         "vpd pd 0 0",
         "vtrim1 trim1 0 0",
         "vtrim0 trim0 0 0",
-        "iref1 vcc iref1 0.75m",
+        "iref1 vcc iref1 0.9m",
         "iref2 vcc iref2 1.5m",
         "rdriver vcc driver_supply 1",
         "vdriver driver_supply dc 0",

@@ -107,3 +107,34 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
     (tmp_path / "text.json").write_text(json.dumps(data))
     with pytest.raises(model.ModelError):
         model.load(tmp_path / "text.json")
+
+
+def flat_stage(gain, saturation, points=401):
+    """tanh of the input with a flat phase: small-signal gain and saturated output amplitude."""
+    amplitude = np.logspace(-5, 1, points)
+    return model.Stage(amplitude, saturation * np.tanh(gain * amplitude / saturation) / amplitude)
+
+
+def test_compression_shares_of_a_known_two_stage_case():
+    fitted = model.Model(flat_stage(10.0, 1.0), flat_stage(1.0, 0.5), *flat_response(), 0.0)
+    x = 0.05
+    driver, power = fitted.compression_shares(measure.dbm(x ** 2))
+    v = math.tanh(10 * x)
+    assert driver == pytest.approx(-20 * math.log10(v / (10 * x)), abs=1e-3)
+    assert power == pytest.approx(-20 * math.log10(0.5 * math.tanh(v / 0.5) / v), abs=1e-3)
+    assert 0 < driver < power
+
+
+def test_swapped_stages_give_swapped_shares():
+    forward = model.Model(flat_stage(10.0, 1.0), unity_stage(), *flat_response(), 0.0).shares_at_op1db()
+    backward = model.Model(unity_stage(), flat_stage(10.0, 1.0), *flat_response(), 0.0).shares_at_op1db()
+    assert forward[0] == pytest.approx(1.0, abs=0.02)
+    assert forward[1] == pytest.approx(0.0, abs=1e-9)
+    assert backward == pytest.approx(forward[::-1], abs=1e-4)
+
+
+def test_shares_add_to_1_db_at_op1db():
+    fitted = model.Model(flat_stage(10.0, 1.0), flat_stage(2.0, 1.2), *flat_response(), 0.0)
+    driver, power = fitted.shares_at_op1db()
+    assert driver > 0.2 and power > 0.2
+    assert driver + power == pytest.approx(1.0, abs=0.02)
