@@ -2,7 +2,7 @@ PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNERS = tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists extract embed loadpull crossings mismatch-power powerup schematic-s22 plots test signoff check clean
+.PHONY: all netlists extract embed loadpull crossings mismatch-power powerup schematic-s22 step-compare plots test signoff check clean
 
 all: netlists
 
@@ -93,6 +93,11 @@ powerup: $(EXTRACTED)
 schematic-s22: $(EXTRACTED) netlists
 	$(PYTHON) -m cravel.straps --core $(CURDIR)/$(EXTRACTED) --folder build/straps
 
+# power and model benches at ss_hot and the stress bench at ff_cold, -20 C, each at two
+# time steps of the long transients, committed (6 runs of 10 to 30 CPU minutes, 4 ngspice runs at a time)
+step-compare: netlists layout
+	$(PYTHON) -m cravel.stepcompare --folder build/step_compare -j 4
+
 # datasheet plots and row table from the whole driver's last sign-off
 PLOTS_RUN = build/signoff/cravel
 
@@ -109,12 +114,20 @@ CONFIGS = signoff/cravel_core.toml signoff/cravel.toml
 signoff: netlists layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+# CPU time of every process that the sign-offs started and waited for, from the
+# second line of the shell's times (children's user and system time, as 1m2.5s)
+CPU_MINUTES = awk 'NR == 2 && NF == 2 && split($$1, user, /[ms]/) == 3 && split($$2, kernel, /[ms]/) == 3 \
+	{ printf "signoff CPU time: %.1f min\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60; found = 1 } \
+	END { if (!found) { print "signoff CPU time: no children line in " FILENAME > "/dev/stderr"; exit 1 } }'
+
 check: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@start=$$(date +%s); status=0; \
 	  for config in $(CONFIGS); do signoff run $$config || status=1; done; \
-	  echo "signoff wall time: $$(( $$(date +%s) - start )) s"; exit $$status
+	  echo "signoff wall time: $$(( $$(date +%s) - start )) s"; \
+	  times > build/signoff_times.txt; \
+	  $(CPU_MINUTES) build/signoff_times.txt || status=1; exit $$status
 
 clean:
 	rm -rf build

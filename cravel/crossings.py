@@ -216,7 +216,7 @@ def run_command(entry, point, core, folder, name):
                        SIGNOFF_NETLIST=str(Path(core).resolve()), SIGNOFF_CORNER=name,
                        SIGNOFF_PROCESS=point["process"], SIGNOFF_RES=point["res"], SIGNOFF_CAP=point["cap"],
                        SIGNOFF_HBT=point["hbt"], SIGNOFF_VDD=f"{point['vdd']:g}",
-                       SIGNOFF_TEMP=f"{point['temp']:g}", SIGNOFF_SEED="1", SPICE_USERINIT_DIR=str(folder),
+                       SIGNOFF_TEMP=f"{point['temp']:g}", SIGNOFF_SEED="", SPICE_USERINIT_DIR=str(folder),
                        OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", entry["command"]], cwd=ROOT, env=environment,

@@ -137,3 +137,16 @@ The stress bench is now a command bench that runs both transients side by side, 
 (vce_peak 2.33993 V and current drift 2.1801 % at ff_cold and 85 C before and after), and the model
 bench splits its power block's held levels over three runs. The sign-off on commit 8f3e971 ran for
 1415 s.
+
+A 0.5 ps step read the long transients low
+------------------------------------------
+
+Doubling the step of the long transients from 0.25 ps to 0.5 ps nearly halved the power bench's CPU
+time at ss_hot (8.5 to 4.5 minutes) and cut the model bench's from 12.1 to 6.6 minutes, but it moved
+the figures. The power bench's gain at -60 dBm fell 0.10 dB, its OP1dB 0.09 dB and its peak PAE 0.34
+percentage points, and the model's OP1dB fell 0.21 dB. Because even the small-signal level lost 0.10 dB,
+the error lies in the integration at 33 points a 60 GHz period. The stress bench at ff_cold and -20 C kept
+its peak collector-emitter voltage within 1 mV, but its reverse base-emitter peak moved 4 mV (0.9 %)
+and its collector current at full drive 0.27 %. The settle rows stayed met on KLU. Every long
+transient keeps the 0.25 ps step (``make step-compare``, ``runs/step_compare.csv``, on commit
+de389ea).
