@@ -83,7 +83,7 @@ print mu_min_wiring
 alterparam cravel_pa wire_scale=1
 alterparam cravel_pa emitter_extra=0
 reset
-sp lin 401 50e9 70e9
+sp lin 801 40e9 80e9
 let Rbase = 50
 wrs2p band.s2p
 .endc

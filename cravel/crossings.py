@@ -30,10 +30,11 @@ CROSSINGS = {
 
 # figures each bench must print
 FIGURES = {
-    "sparam": ["s21_db", "s22_db", "s11_db", "mu_min", "mu_min_wiring", "ic_driver_ma", "ic_power_ma", "op_steps"],
+    "sparam": ["s21_db", "s22_db", "s11_db", "mu_min", "mu_min_wiring", "ic_driver_ma", "ic_power_ma", "op_steps",
+               "band_3db_low_ghz", "band_3db_high_ghz"],
     "drive": ["gain_db", "gain_settle_db"],
     "quiet": ["vout_pp_mv", "dc_power_mw"],
-    "stress": ["vce_peak_v", "ic_drift_pct"],
+    "stress": ["vce_peak_v", "ic_drift_pct", "unit_current_ma"],
     "power": ["compression_db", "op1db_dbm", "pae_peak_pct", "psat_dbm", "gain_ss_db"],
 }
 ORDER = list(FIGURES)
