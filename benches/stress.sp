@@ -1,4 +1,4 @@
-* cravel stress: full drive (+3 dBm available) for 30 ns, at the nominal reference current or 10 % more
+* cravel stress: full drive (+3 dBm available) for 20 ns, at the nominal reference current or 10 % more
 .include fixture.spice
 .include ../netlist/cravel_pa.spice
 

@@ -17,7 +17,9 @@ from .power import command, deck, simulate, transient
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "stress.sp"
-STOP = 30e-9
+# Four thermal time constants of a unit. At ff_cold and -20 C a 30 ns run moved no
+# figure by more than 0.2 % against this length.
+STOP = 20e-9
 SCALES = {"nominal": 1.0, "raised": 1.1}
 DEFAULT_TRIM = "01"
 TRIM_CODES = ("00", "01", "10", "11")

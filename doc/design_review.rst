@@ -170,3 +170,38 @@ named instead.
        symbols, and a flat EVM after one gain and one delay is printed beside it.
      - model ``evm_db`` (row ``evm``) and ``evm_flat_db``; ``tests/test_ofdm.py`` (pure delay and
        known ripple within 0.5 dB of the noise-alone figure, known clipping level within 1 dB)
+   * - The driver compresses first (DR17)
+     - At the whole driver's OP1dB the driver block gives 0.65 to 0.75 dB of the 1 dB, and the power
+       block alone reaches 1 dB at 7.5 to 8.8 dBm out.
+     - stretch OP1dB missed at ss_hot and ss_cold; 0.22 dB of margin on compression at ss_hot
+     - The driver runs at 0.9 mA a unit (reference and degeneration scaled, set X2 = 6.0 ohm
+       re-solved), the most that the emitter vias allow at full drive and trim code 11. The share read
+       at PIN also holds the power core's input admittance, which moves with its collector swing
+       through X3, so it stays near 0.5 dB whatever the driver's current; into a linear load the
+       driver's own compression is about 0.2 dB. Three attempts are recorded with the design failures.
+     - model ``driver_share_db`` and ``power_share_db`` at every corner; power ``op1db_dbm``
+       (stretch, ``op1db_stretch`` in ``signoff/pending``) and ``compression_db``
+   * - The band sits 4 to 5 GHz low (DR18)
+     - The 3 dB band is 52.1 to 62.1 GHz at tt and 50.1 to 61.0 GHz at ss_hot.
+     - the upper channels get 3 dB or more less gain; the slow corner's S21 margin goes on the slope
+     - Min, Lis with Lst1, and Mout are retuned together on the extracted core for the band at the four
+       corners, with S21, S22 and S11 at 60 GHz held. The lower edge at ff_cold stays 0.3 GHz above
+       its row after three recorded attempts.
+     - rows ``band_low`` and ``band_high`` at every corner (``band_low`` listed in
+       ``signoff/pending``), stretch rows ``band_aim_low`` and ``band_aim_high`` at tt
+   * - More driver current at full drive passes the emitter-via limit (DR22)
+     - At ff_cold, 1.26 V, -20 C and trim code 11 the driver's units rise from 0.975 mA to 2.58 mA at
+       0 dBm in; a driver at 1.5 mA a unit would pass 3.2 mA.
+     - breaks a reliability limit
+     - Full drive is +3 dBm available. Before the driver changed, the stress bench measured 2.95 mA a
+       driver unit there (rise 1.97 mA), which caps the density at (3.2 - 1.97) / 1.3 = 0.945 mA a
+       unit; the driver runs at 0.9 mA.
+     - stress row ``unit_current`` at ff_cold, -20 C and 85 C, trim code 11
+   * - The sign-off past 150 CPU minutes on a 2-core machine
+     - The clean-clone sign-off of commit de389ea used 176 CPU minutes, about 90 minutes of wall time
+       on 2 cores, before the trim-code-11 stress case.
+     - CI past its 120 minutes on a small machine
+     - The quiet bench's mismatch samples stop at 1 ns and read only the DC power (27.6 to 2.6 CPU
+       minutes at tt). A 0.5 ps step moved the power bench's gain by 0.10 dB and the model's OP1dB by
+       0.21 dB at ss_hot, so every long transient keeps 0.25 ps.
+     - the CPU minutes that ``.ci/run`` prints beside the wall time; ``runs/step_compare.csv``

@@ -150,3 +150,64 @@ its peak collector-emitter voltage within 1 mV, but its reverse base-emitter pea
 and its collector current at full drive 0.27 %. The settle rows stayed met on KLU. Every long
 transient keeps the 0.25 ps step (``make step-compare``, ``runs/step_compare.csv``, on commit
 de389ea).
+
+The driver's share read at PIN holds the power core's input
+-----------------------------------------------------------
+
+The model splits the whole driver at PIN, so the driver block's share of the compression at the whole
+driver's OP1dB (0.73 dB at ss_hot in the sign-off on commit 8f3e971) reads as the driver's own. More
+driver current barely moved it. At 0.9 mA a unit it was 0.67 dB, at 1.125 mA 0.61 dB, and even at
+2.25 mA a unit, three times the old density and far past the emitter vias at full drive, 0.55 dB.
+With the power core's input replaced by its small-signal admittance (588 ohm in parallel with
+87 fF), the same driver compressed only 0.20 dB at the whole driver's 1 dB input, against 0.66 dB
+at PIN with the power core in place (ss_hot, 0.75 mA a unit). On the new core at 0.9 mA with the
+short interstage the two readings were 0.23 and 0.52 dB. The rest of the share is the power core's
+input admittance, which moves with its own collector swing through X3 and so loads the driver
+harder as the power stage compresses. A driver share of 0.25 dB at PIN is therefore out of reach
+through the driver. The driver's own compression, read into a linear load, is within it. These
+figures come from short ramps and level steps of the whole driver at ss_hot, run while designing on
+copies of the assembly and not kept. The share that stands is model.driver_share_db of the sign-off.
+
+Stretch OP1dB at ss_hot
+-----------------------
+
+Three attempts were made on the extracted core at ss_hot, each checked with the power bench on a copy
+of the assembly while designing (4.84 dBm before, in the sign-off on commit 8f3e971):
+
+1. The driver's units went from 0.75 to 0.9 mA, the most that the emitter vias allow at full drive
+   and trim code 11, with the reference and degeneration scaled and the set re-solved (X2 = 6.0 ohm).
+   With the old matches this gave an OP1dB of 5.50 dBm and 0.63 dB of compression at 4 dBm out.
+2. The interstage line was cut to a join and the stub to 38 pH, which lowers the power core's source
+   impedance. This gave 6.10 dBm, 0.49 dB of compression at 4 dBm out and 18.8 % peak PAE. The model's
+   shares were then 0.57 dB (driver, read at PIN) and 0.43 dB (power block).
+3. A driver at 1.125 mA a unit, with trim-up on the power stage alone so that the vias hold, was
+   tried with the old matches. Its ramp placed OP1dB only 0.5 dB above that of attempt 1, so the
+   trim codes of both stages were kept.
+
+The matches that centre the band cost part of attempt 2's gain. With them the power bench gave
+5.52 dBm, 0.55 dB of compression at 4 dBm out and 16.1 % peak PAE at ss_hot, because the output
+match now puts the series cmim and the shunt inductor at RFOUT alone and moves the load away from
+the one that the load-pull chose. The limit at ss_hot is the power core, whose own 1 dB point lies
+near 7.5 dBm out at 1.14 V and 85 C, so 7 dBm is out of reach there while the band rows hold.
+
+The band at ff_cold
+-------------------
+
+The band rows ask for a 3 dB band that holds 58.32 to 64.80 GHz at every corner. The cores' own
+response leaves a 3 dB width of about 10 GHz, and the band moves about 3.6 GHz between ss_hot and
+ff_cold, so the window common to all corners is about 6.4 GHz wide, where 6.48 GHz is needed.
+
+1. A search on a linear model of the fixed network, seven match values and several added elements
+   (a cmim at PIN, at the driver's output or at RFIN, a second input section, the line's impedance),
+   reached 50.0 to 65.0 GHz at ss_hot on the earlier core, but its cost did not hold stability. The
+   sparam bench found its best set unstable (mu of -1.09 at ss_hot) with 8.5 dB of S21 there.
+2. A Nelder-Mead search over the seven match values on reduced sparam decks of the new core at the
+   four corners, from two starts, met every edge but the lower one at ff_cold: 58.61 and 58.70 GHz.
+3. An eighth element (a shunt cmim at RFIN, a shunt cmim at RFOUT, or a shunt rppd at RFIN) left that
+   edge at 58.57 to 58.66 GHz. Holding the output load near its old value, or a line of 15 or 27 um,
+   missed two or three edges.
+
+The first start of attempt 2 stands. The sparam bench gives 56.86 to 66.50 GHz at tt (the channels'
+edges, 57.24 to 65.88 GHz, are held), 55.00 to 65.08 at ss_hot, 55.80 to 64.93 at ss_cold and 58.62 to
+68.26 at ff_cold, with S21 at 60 GHz of 16.8 dB or more, S22 of -12.9 dB or less and S11 of -10.1 dB or
+less at every corner. The searches ran while designing and were not kept.

@@ -125,7 +125,7 @@ part of the IP.
 | RFOUT | output | 50 ohm, DC-blocked | 60 GHz output |
 | VCC | supply | 1.14 to 1.26 V | collectors and bias cells |
 | GND | ground | 0 V | emitters, substrate |
-| IREF1, IREF2 | current input | 0.75 and 1.5 mA into the pin | references of the driver and power bias cells |
+| IREF1, IREF2 | current input | 0.9 and 1.5 mA into the pin | references of the driver and power bias cells |
 | PD | static input | 0 or VCC | high turns both stages off |
 | TRIM1, TRIM0 | static inputs | 0 or VCC | quiescent current 85, 100, 115, 130 % for codes 00, 01, 10, 11 |
 
@@ -144,7 +144,9 @@ part of the IP.
 | cravel/loadpull.py | transient load-pull of the power core |
 | cravel/measure.py, cravel/benches.py | waveform measurements and the figures of the transient benches |
 | cravel/power.py | the power bench, a command bench that places its held levels at run time |
-| cravel/stress.py | the stress bench, whose nominal and raised reference runs go side by side |
+| cravel/stress.py | the stress bench, whose nominal and raised reference runs go side by side, and its trim-code-11 case |
+| cravel/quiet.py | the quiet bench, whose mismatch samples stop before the supply step |
+| cravel/stepcompare.py | the power, model and stress benches at two time steps of their long transients |
 | cravel/crossings.py, cravel/powerup.py, cravel/mismatch.py | the crossings, power-up and mismatch power runs |
 | cravel/model.py | the behavioural model: two memoryless stages, S21(f) and output noise |
 | cravel/modelbench.py | the model bench: block runs, fit, check against the transistors, EVM |
@@ -178,6 +180,9 @@ The tests, the same command that CI runs (netlists, layout, pytest, then both si
 
     make check
 
+It ends with the sign-offs' wall time and their CPU time, the user and system time of every process
+that they started. CI may run on a machine with 2 cores, so the CPU time is held to 150 minutes.
+
 The project needs the `signoff` command installed on the machine, with ngspice, xschem, Magic, netgen,
 KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a sign-off whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that every failure is listed in `signoff/pending`.
@@ -191,6 +196,7 @@ Longer runs are make targets whose results are committed in `runs/`:
 | make crossings | runs/crossings.csv | every bench once at the four crossings of the specification's ranges |
 | make powerup | runs/powerup.csv | supply ramp from 0 V, PD release and the four trim codes at 27 C and 85 C |
 | make mismatch-power | runs/mismatch_power.csv | the power bench at ss_hot over the 20 mismatch seeds |
+| make step-compare | runs/step_compare.csv | the power and model benches at ss_hot and the stress bench at ff_cold and -20 C, at 0.25 and 0.5 ps |
 | make schematic-s22 | runs/schematic_s22.csv | S-parameters at tt of the schematic, with and without the extraction's capacitance, against the extracted core |
 | make plots | doc/*.png, doc/datasheet_rows.rst, doc/datasheet_corners.rst | the datasheet's curves and tables from the last `make check` |
 
