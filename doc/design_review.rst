@@ -203,5 +203,9 @@ named instead.
      - CI past its 120 minutes on a small machine
      - The quiet bench's mismatch samples stop at 1 ns and read only the DC power (27.6 to 2.6 CPU
        minutes at tt). A 0.5 ps step moved the power bench's gain by 0.10 dB and the model's OP1dB by
-       0.21 dB at ss_hot, so every long transient keeps 0.25 ps.
+       0.21 dB at ss_hot, so every long transient keeps 0.25 ps. The stress transients run 20 ns,
+       four thermal time constants of a unit, in place of 30 ns; at ff_cold and -20 C the shorter run
+       moved the peak collector-emitter voltage by 1.3 mV, the unit current by 0.17 % and the current
+       drift by 0.02 points (``signoff sim signoff/cravel.toml stress --corner ff_cold --at temp=-20``
+       on a copy of commit 5d22acb, against its sign-off).
      - the CPU minutes that ``.ci/run`` prints beside the wall time; ``runs/step_compare.csv``

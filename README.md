@@ -23,47 +23,50 @@ small-signal gain and output power. Each stage is biased by its own diode-connec
 Every transistor figure below is from the extracted core: the drawn cravel_core, extracted with
 capacitance only, inside the SPICE assembly with its drawn wiring inductance, and every model figure
 from the behavioural model fitted on it. They were made by `signoff run` through `make check` on a
-clean clone of commit 8f3e971 (`.ci/run` with an empty HOME), whose two sign-offs ran for 1415 s.
-Mismatch rows ran 20 fixed-seed samples at tt. The same check on a clean clone of commit 38c0051,
-which changed no bench's figures, gave identical values in 1109 s. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst),
-gives the same run's figures at every corner, the band figures and the main curves.
+clean clone of commit c36ba47 (`.ci/run` with an empty HOME), whose two sign-offs ran for 1514 s and
+used 157.2 CPU minutes. Mismatch rows ran 20 fixed-seed samples at tt. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), gives the same run's figures at every corner, the band
+figures and the main curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 14 dB | 20.8 | 15.7 | 18.5 | 25.5 | sparam |
-| S22 at 60 GHz | at most -10 dB | -32.2 | -22.2 | -19.5 | -24.9 | sparam |
-| S11 at 60 GHz (stretch) | at most -10 dB | -21.3 | -17.7 | -22.5 | -11.5 | sparam |
-| lowest mu, 1 to 200 GHz | at least 1 | 1.0036 | 1.0036 | 1.0036 | 1.0036 | sparam |
-| lowest mu above 20 GHz, and where | | 1.035, 28 GHz | 1.035, 27 GHz | 1.035, 28 GHz | 1.035, 20 GHz | sparam |
-| transient gain, -50 dBm tone | at least 14 dB | 20.8 | 15.7 | 18.5 | 25.5 | drive |
-| compression at 4 dBm out | at most 1 dB | 0.32 | 0.78 | 0.51 | 0.14 | power |
-| OP1dB (stretch) | at least 7 dBm | 7.4 | 4.8 | 6.1 | 9.0 | power |
-| peak PAE | at least 10 % | 20.2 | 16.3 | 17.7 | 23.6 | power |
-| saturated output | | 10.8 dBm | 9.3 dBm | 9.6 dBm | 12.0 dBm | power |
-| quiescent DC power | at most 60 mW at tt | 37.6 | 34.3 | 33.5 | 40.8 | quiet |
-| undriven output after a 5 % supply step | at most 1 mV | below 1e-7 | below 1e-7 | below 1e-7 | below 1e-7 | quiet |
-| driver and power collector current | 6 and 24 mA | 6.0, 23.5 | 5.9, 22.4 | 5.7, 21.9 | 6.2, 24.5 | sparam |
+| S21 at 60 GHz | at least 14 dB | 20.8 | 16.8 | 19.8 | 23.2 | sparam |
+| S22 at 60 GHz | at most -10 dB | -14.7 | -13.8 | -13.0 | -13.0 | sparam |
+| S11 at 60 GHz (stretch) | at most -10 dB | -13.0 | -10.1 | -10.6 | -10.2 | sparam |
+| lower 3 dB edge of S21 | at most 58.32 GHz | 56.86 | 55.00 | 55.80 | 58.62 | sparam |
+| upper 3 dB edge of S21 | at least 64.80 GHz | 66.50 | 65.08 | 64.93 | 68.26 | sparam |
+| lowest mu, 1 to 200 GHz | at least 1 | 1.0037 | 1.0037 | 1.0037 | 1.0037 | sparam |
+| lowest mu above 20 GHz, and where | | 1.029, 25 GHz | 1.030, 24 GHz | 1.029, 24 GHz | 1.029, 26 GHz | sparam |
+| transient gain, -50 dBm tone | at least 14 dB | 20.8 | 16.8 | 19.8 | 23.2 | drive |
+| compression at 4 dBm out | at most 1 dB | 0.33 | 0.55 | 0.38 | 0.30 | power |
+| OP1dB (stretch) | at least 7 dBm | 7.15 | 5.52 | 6.26 | 7.89 | power |
+| peak PAE | at least 10 % | 19.1 | 16.1 | 17.5 | 20.3 | power |
+| saturated output | | 9.8 dBm | 8.3 dBm | 8.8 dBm | 10.9 dBm | power |
+| quiescent DC power | at most 60 mW at tt | 39.1 | 35.7 | 34.8 | 42.4 | quiet |
+| undriven output after a 5 % supply step | at most 1 mV | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | quiet |
+| driver and power collector current | 7.2 and 24 mA | 7.3, 23.5 | 7.1, 22.4 | 6.9, 21.9 | 7.4, 24.4 | sparam |
 
 The lowest mu from 1 to 200 GHz sits at 1 GHz, where the stubs make both ports nearly lossless, so
-the lowest mu above 20 GHz is given beside it.
+the lowest mu above 20 GHz is given beside it. The lower band edge at ff_cold misses its row by
+0.30 GHz and is listed in `signoff/pending`; the stretch OP1dB misses at ss_hot and ss_cold. Both
+stand after three recorded attempts (doc/failures.rst).
 
-Over 20 fixed-seed mismatch samples at tt, S21 spans 20.42 to 21.21 dB and the quiescent DC power
-34.6 to 41.5 mW. Over the same 20 seeds at ss_hot (`make mismatch-power`, `runs/mismatch_power.csv`), the
-power stage's quiescent spread moves compression at 4 dBm out between 0.66 and 0.87 dB, every sample
-within the 1 dB row, and OP1dB between 4.48 and 5.35 dBm.
+Over 20 fixed-seed mismatch samples at tt, S21 spans 20.36 to 21.22 dB and the quiescent DC power
+35.97 to 42.89 mW.
 
-The peak collector-emitter voltage at 1.26 V, ff_cold, 0 dBm available drive is 2.43 V at -20 C and
-2.34 V at 85 C, against the 3.0 V limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2
-process specification, section 3.1. Ten percent more reference current raises the average collector
-current at that drive by 1.3 % at -20 C and 2.2 % at 85 C, and by 2.2, 2.5 and 2.5 % at tt, ss_hot
-and ss_cold (stress bench). At that drive the power stage's collector current averages 40.0 mA at
--20 C and 34.8 mA at 85 C, 2.50 and 2.18 mA a unit (the stress bench's waveforms in the same run).
-With trim code 11 at -20 C it is 42.8 mA, 2.68 mA a unit, and the driver's 2.58 mA a unit
-(`signoff sim signoff/cravel.toml stress --corner ff_cold --at temp=-20` on a copy of commit 8f3e971
-whose stress deck holds TRIM1 high). Every unit stays under the 3.2 mA that the eight emitter Via1
-cuts of the kit's npn13G2 cell carry at the 0.4 mA a via of JMAXVIA1 in the SG13G2 process
-specification's current-density table.
+Full drive is the power sweep's top level, +3 dBm available. The stress bench drives there for 20 ns at ff_cold and 1.26 V. The peak
+collector-emitter voltage is 2.50 V at -20 C and 2.46 V at 85 C, both in the driver, against the 3.0 V
+limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2 process specification, section
+3.1. Ten percent more reference current raises the average collector current at that drive by 2.4 % at
+-20 C and 3.1 % at 85 C, and by 3.2, 2.9 and 2.4 % at tt, ss_hot and ss_cold. With trim code 11 the
+largest average current a unit is 2.80 mA at -20 C and 2.69 mA at 85 C, both in the driver (the power
+stage's 2.46 and 2.00 mA). Before the driver's density was raised, the same case gave 2.95 mA a driver
+unit at -20 C (`signoff sim signoff/cravel.toml stress --corner ff_cold --at temp=-20 --at trim=11`
+on a copy of commit de389ea carrying the new stress bench), which capped the density at
+(3.2 - 1.97) / 1.3 = 0.945 mA a unit. Every unit stays under the
+3.2 mA that the eight emitter Via1 cuts of the kit's npn13G2 cell carry at the 0.4 mA a via of JMAXVIA1
+in the SG13G2 process specification's current-density table, which the row `unit_current` holds at
+ff_cold, -20 C and 85 C with trim code 11.
 
 The behavioural model (`cravel/model.py`) is fitted at each corner from block runs on the extracted
 core: the driver block read at PIN, the power block driven by a current into PIN with the idle driver
@@ -73,29 +76,35 @@ to.
 
 | model figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain error near 4 dBm out | at most 0.5 dB | 0.036 | 0.066 | 0.051 | 0.005 |
-| OP1dB of the model | at least 4 dBm at ss_hot | 7.41 | 5.01 | 6.01 | 9.09 |
-| EVM, 64-QAM OFDM at OP1dB - 8 dB, equalised | at most -25 dB | -34.7 | -34.2 | -35.0 | -34.7 |
-| EVM after one gain and one delay, no equaliser | | -27.3 | -26.2 | -26.7 | -30.0 |
+| gain error near 4 dBm out | at most 0.5 dB | 0.054 | 0.037 | 0.063 | 0.011 |
+| OP1dB of the model | at least 4 dBm at ss_hot | 6.92 | 5.49 | 6.11 | 7.29 |
+| driver block's share of the 1 dB at the model's OP1dB, read at PIN | | 0.56 | 0.57 | 0.62 | 0.63 |
+| power block's share | | 0.44 | 0.43 | 0.38 | 0.37 |
+| EVM, 64-QAM OFDM at OP1dB - 8 dB, equalised | at most -25 dB | -35.2 | -34.0 | -36.0 | -34.6 |
+| EVM after one gain and one delay, no equaliser | | -31.5 | -33.6 | -35.6 | -24.0 |
 
-The model's OP1dB lies within 0.2 dB of the power bench's at every corner. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), says what each EVM figure covers.
+The model's OP1dB lies within 0.6 dB of the power bench's at every corner. The driver block is read
+at PIN, so its share holds the power core's input admittance, which moves with the power stage's
+collector swing; into a linear load the driver alone compresses about 0.2 dB there (doc/failures.rst).
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), says what each EVM figure covers.
 
-The band figures come from the sparam bench at 50 MHz steps, in the sign-off on commit 8f3e971. At tt S21 peaks near 56.3 GHz, its 1 dB
-band runs from 53.8 to 59.4 GHz and its 3 dB band from 52.1 to 62.1 GHz, so 60 GHz lies at the upper
-1 dB edge. The group delay at 60 GHz is 42.5 ps. From 57 to 66 GHz S22 stays at or under -14.3 dB,
-but S11 rises to -4.6 dB away from 60 GHz. Every row of the specification is stated at 60 GHz, and the
-datasheet gives the band at every corner.
+The band figures come from the sparam bench at 50 MHz steps from 40 to 80 GHz, in the same sign-off.
+At tt the 3 dB band runs from 56.86 to 66.50 GHz, which holds the edges of 802.11ad channels 1 to 4
+(57.24 to 65.88 GHz), and the 1 dB band from 58.62 to 63.76 GHz. The group delay at 60 GHz is 52.5 ps.
+From 57 to 66 GHz S22 stays at or under -8.5 dB at tt and S11 at or under -3.3 dB. Every row of the
+specification is stated at 60 GHz, and the datasheet gives the band at every corner.
 
-The embedding sets were solved on the stage Touchstones of the extracted core (`make embed`). The
-driver keeps X2 = 6.5 ohm, the only set kept at every corner. The power stage's sets are solved with
-its wiring halved, where k is lowest, and the transient load-pull in `runs/loadpull.csv` chose
-X2 = 8.5 ohm, whose YOUT* lies 16.9 mS from YL,opt at tt and 12.0 mS at ss_hot. The matches outside
-the core were then tuned on the extraction for S21, S22 and S11 at tt, ss_hot and ff_cold.
+The embedding sets were solved on the stage Touchstones of the extracted core (`make embed`). With the
+driver at 0.9 mA a unit, the driver keeps sets at X2 = 6.0 and 6.5 ohm, and X2 = 6.0 ohm was chosen for
+its 1 dB more gain and its lower output conductance (15.0 against 21.0 mS). The power stage's sets are
+solved with its wiring halved, where k is lowest; they did not move with the driver, so the transient
+load-pull in `runs/loadpull.csv` stands, and it chose X2 = 8.5 ohm, whose YOUT* lies 16.9 mS from
+YL,opt at tt and 12.0 mS at ss_hot. The matches outside the core were then tuned together on the
+extraction for the 3 dB band at the four corners, with S21, S22 and S11 at 60 GHz held.
 
-With the same matches, the unit-built schematic gives S22 of -15.3 dB at tt against -32.2 dB on the
-extracted core. The schematic lacks the 18 to 40 fF that the drawn straps put on DB, DC, PB and PC.
-With the extraction's capacitance lumped onto the core's pins it gives -31.8 dB, so the single-emitter
+With the matches of commit 8f3e971, the unit-built schematic gave S22 of -15.3 dB at tt against
+-32.2 dB on the extracted core. The schematic lacks the 18 to 40 fF that the drawn straps put on DB, DC, PB and PC.
+With the extraction's capacitance lumped onto the core's pins it gave -31.8 dB, so the single-emitter
 units themselves agree with the drawn arrays (`make schematic-s22`, `runs/schematic_s22.csv`).
 
 ## Layout
