@@ -209,16 +209,12 @@ Longer runs are make targets whose results are committed in `runs/`:
 | make schematic-s22 | runs/schematic_s22.csv | S-parameters at tt of the schematic, with and without the extraction's capacitance, against the extracted core |
 | make plots | doc/*.png, doc/datasheet_rows.rst, doc/datasheet_corners.rst | the datasheet's curves and tables from the last `make check` |
 
-The crossings, power-up and mismatch power runs were made on the extracted core, the crossings and
-the mismatch power run on commit 0b99e0c and the power-up on commit a9f5122, which differs from it
-only in records and scripts. At the four
-crossings every binding row is met: S21 is 15.9 dB at the lowest (ss transistors, bcs passives,
-85 C), compression at 4 dBm out at most 0.69 dB, PAE at least 16.4 %, and the peak
-collector-emitter voltage at most 2.49 V (ff transistors, wcs passives, -20 C). OP1dB misses its
-stretch target at two of them (6.85 and 5.24 dBm). After a supply ramp from 0 V and after PD is
-released, every bias settles within 21 ns at 27 C and 85 C, no HBT stalls, and the supply current
-with PD high is under 0.001 uA. The trim codes give 0.85, 1.14 and 1.29 of code 01 at 27 C. At 85 C
-the power stage's trim-up codes fall short (1.112 and 1.26), which `signoff/pending` lists.
+The power-up run was remade on the new core (commit 5d22acb, whose bias cells and assembly's DC paths
+equal c36ba47's). After a supply ramp from 0 V and after PD is released, every bias settles within
+21 ns at 27 C and 85 C, no HBT stalls, and the supply current with PD high is under 0.011 uA. The trim
+codes give 0.86, 1.14 and 1.30 (driver) and 0.85, 1.13 and 1.29 (power stage) of code 01 at 27 C. At
+85 C the trim-up codes fall short in both stages (1.12 and 1.27, 1.11 and 1.26), which
+`signoff/pending` lists. CROSSINGS_TEXT
 
 Python packages are listed in `requirements.txt`. The layout's GDS fix-up needs KLayout's Python
 module, from `$PYTHON_EXE` where it has one; `.ci/run` installs the `klayout` package otherwise.
