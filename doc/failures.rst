@@ -185,10 +185,12 @@ of the assembly while designing (4.84 dBm before, in the sign-off on commit 8f3e
    trim codes of both stages were kept.
 
 The matches that centre the band cost part of attempt 2's gain. With them the power bench gave
-5.52 dBm, 0.55 dB of compression at 4 dBm out and 16.1 % peak PAE at ss_hot, because the output
+5.52 dBm, 0.55 dB of compression at 4 dBm out and 16.1 % peak PAE at ss_hot (the same in the sign-off
+on commit c36ba47), because the output
 match now puts the series cmim and the shunt inductor at RFOUT alone and moves the load away from
 the one that the load-pull chose. The limit at ss_hot is the power core, whose own 1 dB point lies
-near 7.5 dBm out at 1.14 V and 85 C, so 7 dBm is out of reach there while the band rows hold.
+near 7.7 dBm out at 1.14 V and 85 C (the model bench's power-block ramp in the same sign-off), so
+7 dBm is out of reach there while the band rows hold.
 
 The band at ff_cold
 -------------------
@@ -207,7 +209,7 @@ ff_cold, so the window common to all corners is about 6.4 GHz wide, where 6.48 G
    edge at 58.57 to 58.66 GHz. Holding the output load near its old value, or a line of 15 or 27 um,
    missed two or three edges.
 
-The first start of attempt 2 stands. The sparam bench gives 56.86 to 66.50 GHz at tt (the channels'
+The first start of attempt 2 stands. The sign-off on commit c36ba47 gives 56.86 to 66.50 GHz at tt (the channels'
 edges, 57.24 to 65.88 GHz, are held), 55.00 to 65.08 at ss_hot, 55.80 to 64.93 at ss_cold and 58.62 to
 68.26 at ff_cold, with S21 at 60 GHz of 16.8 dB or more, S22 of -12.9 dB or less and S11 of -10.1 dB or
 less at every corner. The searches ran while designing and were not kept.
