@@ -190,7 +190,7 @@ on commit c36ba47), because the output
 match now puts the series cmim and the shunt inductor at RFOUT alone and moves the load away from
 the one that the load-pull chose. The limit at ss_hot is the power core, whose own 1 dB point lies
 near 7.7 dBm out at 1.14 V and 85 C (the model bench's power-block ramp in the same sign-off), so
-7 dBm is out of reach there while the band rows hold.
+7 dBm there needs the share read at PIN to fall to about 0.3 dB, which no attempt came near.
 
 The band at ff_cold
 -------------------
