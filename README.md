@@ -214,7 +214,18 @@ equal c36ba47's). After a supply ramp from 0 V and after PD is released, every b
 21 ns at 27 C and 85 C, no HBT stalls, and the supply current with PD high is under 0.011 uA. The trim
 codes give 0.86, 1.14 and 1.30 (driver) and 0.85, 1.13 and 1.29 (power stage) of code 01 at 27 C. At
 85 C the trim-up codes fall short in both stages (1.12 and 1.27, 1.11 and 1.26), which
-`signoff/pending` lists. CROSSINGS_TEXT
+`signoff/pending` lists.
+
+The crossings were remade on the new core (`make crossings` on commit 5d22acb; its stress bench ran
+30 ns, and the stress runs at slow_bcs and fast_wcs, which timed out while the machine was shared,
+were rerun alone on commit c36ba47 with the 20 ns bench). At the four crossings every binding row is
+met: S21 is 15.3 dB at the lowest (ss transistors, bcs passives, 85 C), compression at 4 dBm out at
+most 0.68 dB, PAE at least 14.3 %, and the peak collector-emitter voltage at most 2.46 V (ff
+transistors, wcs passives, -20 C). The band rows hold at every crossing, the lower edge lying at
+58.00 GHz or below. OP1dB misses its stretch target at slow_bcs (5.16 dBm). The mismatch power run was
+remade too (`make mismatch-power` on commit 5d22acb, 20 seeds at ss_hot): compression at 4 dBm out
+lies between 0.51 and 0.64 dB, every sample within the 1 dB row, OP1dB between 5.28 and 5.83 dBm and
+peak PAE between 15.7 and 16.6 %.
 
 Python packages are listed in `requirements.txt`. The layout's GDS fix-up needs KLayout's Python
 module, from `$PYTHON_EXE` where it has one; `.ci/run` installs the `klayout` package otherwise.
