@@ -1,10 +1,43 @@
-PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNERS = tt ss_hot ss_cold ff_cold
 
 .PHONY: all netlists extract embed loadpull crossings mismatch-power powerup schematic-s22 step-compare plots test signoff check clean
 
 all: netlists
+
+# The project's Python lives in a venv outside the tree, because the sign-off copies the
+# tree for each planted fault. Its name carries requirements.txt's checksum, so a changed
+# list gets a new venv. Every recipe, and every bench that the sign-off starts, finds
+# that venv's python3 first on PATH.
+VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/cravel/venv-$(firstword $(shell cksum < requirements.txt))
+HOST_PATH := $(PATH)
+export PATH := $(VENV)/bin:$(PATH)
+PYTHON = python3
+
+# the layout steps use KLayout's Python module from $PYTHON_EXE where it has one,
+# otherwise the klayout package in the venv
+KLAYOUT_HOST := $(if $(PYTHON_EXE),$(shell "$(PYTHON_EXE)" -c 'import klayout.db' 2>/dev/null && echo yes))
+KLAYOUT_PYTHON ?= $(if $(KLAYOUT_HOST),$(PYTHON_EXE),python3)
+SETUP = $(VENV)/ready $(if $(KLAYOUT_HOST),,$(VENV)/klayout-ready)
+
+.PHONY: setup machine
+setup: $(SETUP)
+
+machine:
+	@sh setup/machine.sh
+
+# the ready file comes last, so a venv cut off half-way is made again
+$(VENV)/ready: | machine
+	@echo "making the project's Python environment in $(VENV)"
+	rm -rf "$(VENV)"
+	mkdir -p "$(dir $(VENV))"
+	PATH="$(HOST_PATH)" python3 -m venv "$(VENV)"
+	"$(VENV)/bin/python" -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch "$@"
+
+$(VENV)/klayout-ready: $(VENV)/ready
+	"$(VENV)/bin/python" -m pip install -q --disable-pip-version-check klayout
+	touch "$@"
 
 # xschem netlists of the leaf cells
 XSCHEM = xschem -n -s -q -x --rcfile $(XSCHEMRC) \
@@ -14,7 +47,7 @@ netlists: build/netlist/cravel_bias.spice build/netlist/cravel_core.spice
 
 # xschem leaves the top cell's parameters off its .subckt line, so the
 # defaults are copied from the symbol's template
-build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
+build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) | machine
 	mkdir -p $(@D) "$$HOME/.xschem"
 	rm -f $@
 	$(XSCHEM) -o $(CURDIR)/$(@D) -N $(@F) $<
@@ -26,12 +59,11 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym)
 # Magic layout of the core; Magic's exit status says nothing, so the GDS is
 # removed first and must exist afterwards
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 .PHONY: layout layout-png
 layout: build/layout/cravel_core.gds
 
-build/layout/cravel_core.gds: layout/cravel_core.tcl layout/fix_gds.py
+build/layout/cravel_core.gds: layout/cravel_core.tcl layout/fix_gds.py | $(SETUP)
 	mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cravel_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
@@ -40,7 +72,7 @@ build/layout/cravel_core.gds: layout/cravel_core.tcl layout/fix_gds.py
 
 layout-png: doc/cravel_core_layout.png
 
-doc/cravel_core_layout.png: build/layout/cravel_core.gds layout/plot_layout.py
+doc/cravel_core_layout.png: build/layout/cravel_core.gds layout/plot_layout.py | $(SETUP)
 	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
 
 # embedding sets of each stage over the corners, committed
@@ -60,58 +92,58 @@ EXTRACTED = build/extracted/cravel_core.spice
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED): build/layout/cravel_core.gds build/netlist/cravel_core.spice signoff/cravel_core.toml
+$(EXTRACTED): build/layout/cravel_core.gds build/netlist/cravel_core.spice signoff/cravel_core.toml | $(SETUP)
 	signoff extract signoff/cravel_core.toml cravel_core --out build/signoff/extract -j 1
 	@[ -s $@ ] || { echo "signoff extract wrote no $@"; exit 1; }
 
-runs/embed_%.csv: $(EXTRACTED) netlist/passives.spice cravel/stage.py cravel/embed.py
+runs/embed_%.csv: $(EXTRACTED) netlist/passives.spice cravel/stage.py cravel/embed.py | $(SETUP)
 	$(PYTHON) -m cravel.stage --stage $* --core $(CURDIR)/$(EXTRACTED) --folder build/stage
 	$(PYTHON) -m cravel.embed --stage $* --x2 $(EMBED_GRID_$*) --solve-wiring $(EMBED_SOLVE_$*)
 
 # transient load-pull of the power core's kept sets at tt and ss_hot, committed
 # (4 kept sets x 2 corners x 29 loads, 2 ngspice runs at a time, about 30 minutes)
-loadpull: runs/embed_power.csv
+loadpull: runs/embed_power.csv | $(SETUP)
 	$(PYTHON) -m cravel.loadpull --core $(CURDIR)/$(EXTRACTED) --folder build/loadpull
 
 # every bench once at the crossings of the specification's ranges, committed
 # (power last, 2 ngspice runs at a time)
-crossings: $(EXTRACTED)
+crossings: $(EXTRACTED) | $(SETUP)
 	$(PYTHON) -m cravel.crossings --core $(CURDIR)/$(EXTRACTED) --folder build/crossings -j 2
 
 # power bench at ss_hot over the sign-off's 20 fixed mismatch seeds, committed
 # (21 runs of about 9 minutes, 4 at a time)
-mismatch-power: netlists layout
+mismatch-power: netlists layout | $(SETUP)
 	signoff sim signoff/cravel.toml power --corner ss_hot --samples 20 --out build/signoff/mismatch_power -j 4
 	$(PYTHON) -m cravel.mismatch build/signoff/mismatch_power/spec/power
 
 # power-up and PD release of the whole driver at 27 C and 85 C, committed
-powerup: $(EXTRACTED)
+powerup: $(EXTRACTED) | $(SETUP)
 	$(PYTHON) -m cravel.powerup --core $(CURDIR)/$(EXTRACTED) --folder build/powerup -j 2
 
 # S-parameters of the unit-built schematic against the extracted core at tt, also with the
 # extraction's capacitance lumped onto the core's pins, committed
-schematic-s22: $(EXTRACTED) netlists
+schematic-s22: $(EXTRACTED) netlists | $(SETUP)
 	$(PYTHON) -m cravel.straps --core $(CURDIR)/$(EXTRACTED) --folder build/straps
 
 # power and model benches at ss_hot and the stress bench at ff_cold, -20 C, each at two
 # time steps of the long transients, committed (6 runs of 10 to 30 CPU minutes, 4 ngspice runs at a time)
-step-compare: netlists layout
+step-compare: netlists layout | $(SETUP)
 	$(PYTHON) -m cravel.stepcompare --folder build/step_compare -j 4
 
 # datasheet plots and row table from the whole driver's last sign-off
 PLOTS_RUN = build/signoff/cravel
 
-plots:
+plots: | $(SETUP)
 	$(PYTHON) -m doc.plots $(PLOTS_RUN) doc
 
-test: netlists
-	$(PYTHON) -m pytest -q tests
+test: netlists | $(SETUP)
+	$(PYTHON) -m pytest -q $(PYTEST_FLAGS) tests
 
 # the drawn core first (DRC, LVS, extraction, its own row), then every row of
 # the whole driver on the extracted core
 CONFIGS = signoff/cravel_core.toml signoff/cravel.toml
 
-signoff: netlists layout
+signoff: netlists layout | $(SETUP)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # CPU time of every process that the sign-offs started and waited for, from the
@@ -120,8 +152,8 @@ CPU_MINUTES = awk 'NR == 2 && NF == 2 && split($$1, user, /[ms]/) == 3 && split(
 	{ printf "signoff CPU time: %.1f min\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60; found = 1 } \
 	END { if (!found) { print "signoff CPU time: no children line in " FILENAME > "/dev/stderr"; exit 1 } }'
 
-check: netlists layout
-	$(PYTHON) -m pytest -q tests
+check: netlists layout | $(SETUP)
+	$(PYTHON) -m pytest -q $(PYTEST_FLAGS) tests
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@start=$$(date +%s); status=0; \
 	  for config in $(CONFIGS); do signoff run $$config || status=1; done; \
