@@ -164,6 +164,7 @@ part of the IP.
 | benches/ | ngspice testbenches: sparam, drive, power, stress, quiet, and the model's deck |
 | signoff/ | sign-off configurations of the whole driver and the drawn core, the locked limits, the pending list |
 | runs/ | committed results of the long make targets |
+| setup/machine.sh | the check of the machine's tools and kit that every target runs first, and the install of patch and rsync |
 | doc/ | datasheet, design review and design failures; doc/plots.py draws the datasheet's curves |
 
 The power bench runs a 60 GHz ac point for the small-signal gain and group delay, then a 5.9 ns
@@ -192,9 +193,24 @@ The tests, the same command that CI runs (netlists, layout, pytest, then both si
 It ends with the sign-offs' wall time and their CPU time, the user and system time of every process
 that they started. CI may run on a machine with 2 cores, so the CPU time is held to 150 minutes.
 
-The project needs the `signoff` command installed on the machine, with ngspice, xschem, Magic, netgen,
-KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a sign-off whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN
-means that every failure is listed in `signoff/pending`.
+The machine must have the `signoff` command, ngspice, xschem, Magic, netgen, KLayout, a python3 with
+its venv module, and the IHP SG13G2 kit under `$PDK_ROOT`. Every target checks them first and stops
+with one line that names what is missing (for example `error: xschem is not installed`). Only a
+sign-off whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
+listed in `signoff/pending`.
+
+The first run sets the project up, with no step by hand:
+
+| what | where | when |
+|---|---|---|
+| the Python packages of `requirements.txt`, in a venv | `$XDG_CACHE_HOME/cravel/venv-N`, or `$HOME/.cache/cravel/venv-N`, where N is the checksum of `requirements.txt` | the first time, and again when `requirements.txt` changes |
+| the `klayout` package, in the same venv | as above | only where `$PYTHON_EXE` has no KLayout module, which the layout steps use otherwise |
+| `patch` and `rsync`, which the sign-off uses on its copies of the tree | from Debian with `apt-get` | where they are missing; without root or `apt-get` the build stops and names them |
+
+The venv stays outside the tree because the sign-off copies the tree for each planted fault. Every
+Python step, and every bench and post step that the sign-offs start, runs with the venv's python3
+first on PATH, so the python3 of the machine needs none of the packages. `make setup` makes the venv
+alone, and `VENV=folder` puts it elsewhere.
 
 Longer runs are make targets whose results are committed in `runs/`:
 
@@ -227,5 +243,3 @@ remade too (`make mismatch-power` on commit 5d22acb, 20 seeds at ss_hot): compre
 lies between 0.51 and 0.64 dB, every sample within the 1 dB row, OP1dB between 5.28 and 5.83 dBm and
 peak PAE between 15.7 and 16.6 %.
 
-Python packages are listed in `requirements.txt`. The layout's GDS fix-up needs KLayout's Python
-module, from `$PYTHON_EXE` where it has one; `.ci/run` installs the `klayout` package otherwise.
