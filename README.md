@@ -24,7 +24,9 @@ Every transistor figure below is from the extracted core: the drawn cravel_core,
 capacitance only, inside the SPICE assembly with its drawn wiring inductance, and every model figure
 from the behavioural model fitted on it. They were made by `signoff run` through `make check` on a
 clean clone of commit c36ba47 (`.ci/run` with an empty HOME), whose two sign-offs ran for 1514 s and
-used 157.2 CPU minutes. Mismatch rows ran 20 fixed-seed samples at tt. The datasheet,
+used 157.2 CPU minutes while other runs shared the machine. A clean clone of commit 8e63bdc, run the
+same way with nothing else on the 8-core machine, gave the same row and corner tables in 586 s of
+sign-off and 64.6 CPU minutes. Mismatch rows ran 20 fixed-seed samples at tt. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the same run's figures at every corner, the band
 figures and the main curves.
 
