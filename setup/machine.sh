@@ -17,7 +17,7 @@ done
 [ -z "$missing" ] && exit 0
 
 if [ "$(id -u)" -ne 0 ] || ! command -v apt-get >/dev/null 2>&1; then
-  echo "error:$missing not installed, and only root with apt-get can install it here" >&2
+  echo "error:$missing missing, and installing it needs root and apt-get" >&2
   exit 1
 fi
 echo "installing$missing from Debian"

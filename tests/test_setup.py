@@ -30,6 +30,8 @@ def host_path():
 def test_fresh_clone_sets_itself_up(tmp_path):
     clone, home = tmp_path / "clone", tmp_path / "home"
     home.mkdir()
+
+    # the clone holds the last commit, so uncommitted changes are not exercised here
     subprocess.run(["git", "clone", "-q", str(ROOT), str(clone)], check=True)
 
     # a python3 with the standard library alone

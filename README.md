@@ -196,7 +196,7 @@ It ends with the sign-offs' wall time and their CPU time, the user and system ti
 that they started. CI may run on a machine with 2 cores, so the CPU time is held to 150 minutes.
 
 The machine must have the `signoff` command, ngspice, xschem, Magic, netgen, KLayout, a python3 with
-its venv module, and the IHP SG13G2 kit under `$PDK_ROOT`. Every target checks them first and stops
+its venv module, and the IHP SG13G2 kit under `$PDK_ROOT`. Every target that builds or runs anything checks them first and stops
 with one line that names what is missing (for example `error: xschem is not installed`). Only a
 sign-off whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
 listed in `signoff/pending`.
