@@ -199,8 +199,8 @@ named instead.
      - stress row ``unit_current`` at ff_cold, -20 C and 85 C, trim code 11
    * - The sign-off past 150 CPU minutes on a 2-core machine
      - The clean-clone sign-off of commit de389ea used 176 CPU minutes, about 90 minutes of wall time
-       on 2 cores, before the trim-code-11 stress case. A clean clone of commit 8e63bdc, alone on
-       the 8-core machine, used 64.6 CPU minutes (586 s of sign-off).
+       on 2 cores, before the trim-code-11 stress case. Clean clones of commits 8e63bdc and 3564bc1,
+       each alone on the 8-core machine, used 64.6 and 86.6 CPU minutes (586 and 757 s of sign-off).
      - CI past its 120 minutes on a small machine
      - The quiet bench's mismatch samples stop at 1 ns and read only the DC power (27.6 to 2.6 CPU
        minutes at tt). A 0.5 ps step moved the power bench's gain by 0.10 dB and the model's OP1dB by

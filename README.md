@@ -24,9 +24,9 @@ Every transistor figure below is from the extracted core: the drawn cravel_core,
 capacitance only, inside the SPICE assembly with its drawn wiring inductance, and every model figure
 from the behavioural model fitted on it. They were made by `signoff run` through `make check` on a
 clean clone of commit c36ba47 (`.ci/run` with an empty HOME), whose two sign-offs ran for 1514 s and
-used 157.2 CPU minutes while other runs shared the machine. A clean clone of commit 8e63bdc, run the
-same way with nothing else on the 8-core machine, gave the same row and corner tables in 586 s of
-sign-off and 64.6 CPU minutes. Mismatch rows ran 20 fixed-seed samples at tt. The datasheet,
+used 157.2 CPU minutes while other runs shared the machine. Clean clones of commits 8e63bdc and
+3564bc1, run the same way with nothing else on the 8-core machine, gave the same row and corner
+tables in 586 and 757 s of sign-off and 64.6 and 86.6 CPU minutes. Mismatch rows ran 20 fixed-seed samples at tt. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), gives the same run's figures at every corner, the band
 figures and the main curves.
 
@@ -196,8 +196,8 @@ It ends with the sign-offs' wall time and their CPU time, the user and system ti
 that they started. CI may run on a machine with 2 cores, so the CPU time is held to 150 minutes.
 
 The machine must have the `signoff` command, ngspice, xschem, Magic, netgen, KLayout, a python3 with
-its venv module, and the IHP SG13G2 kit under `$PDK_ROOT`. Every target that builds or runs anything checks them first and stops
-with one line that names what is missing (for example `error: xschem is not installed`). Only a
+its venv module, and the IHP SG13G2 kit under `$PDK_ROOT`. Every target that builds or runs anything
+checks them first and stops with one line that names what is missing (for example `error: xschem is not installed`). Only a
 sign-off whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is
 listed in `signoff/pending`.
 
