@@ -56,19 +56,22 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) | machine
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "a symbol of $< is missing"; rm -f $@; exit 1; }
 
-# Magic layout of the core; Magic's exit status says nothing, so the GDS is
-# removed first and must exist afterwards
+# Magic layout of the core and its LEF abstract; Magic's exit status says nothing,
+# so both are removed first and must exist afterwards
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS = build/layout/cravel_core.gds
+LEF = build/layout/cravel_core.lef
 
 .PHONY: layout layout-png
-layout: build/layout/cravel_core.gds
+layout: $(GDS) $(LEF)
 
-build/layout/cravel_core.gds: layout/cravel_core.tcl layout/fix_gds.py | $(SETUP)
+$(GDS) $(LEF) &: layout/cravel_core.tcl layout/fix_gds.py | $(SETUP)
 	mkdir -p $(@D)
-	rm -f $@
+	rm -f $(GDS) $(LEF)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cravel_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
-	  status=$$?; ! grep -i 'error' build/layout/magic.log && [ $$status -eq 0 ] && [ -s $@ ] || { rm -f $@; exit 1; }
-	$(KLAYOUT_PYTHON) layout/fix_gds.py $@
+	  status=$$?; ! grep -i 'error' build/layout/magic.log && [ $$status -eq 0 ] && [ -s $(GDS) ] && [ -s $(LEF) ] \
+	  || { echo "magic wrote no $(GDS) or no $(LEF)"; rm -f $(GDS) $(LEF); exit 1; }
+	$(KLAYOUT_PYTHON) layout/fix_gds.py $(GDS)
 
 layout-png: doc/cravel_core_layout.png
 

@@ -422,4 +422,7 @@ select top cell
 puts "cravel_core bbox [box values]"
 file mkdir [file dirname $out]
 gds write $out
+
+# abstract for a chip's top level
+lef write [file rootname $out].lef
 quit -noprompt
