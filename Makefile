@@ -56,6 +56,23 @@ build/netlist/%.spice: cells/%.sch $(wildcard cells/*.sch cells/*.sym) | machine
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no .subckt $* to $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "a symbol of $< is missing"; rm -f $@; exit 1; }
 
+# datasheet figures of the leaf schematics, from the SVG that xschem prints without a display
+SCHEMATIC_PNG = doc/cravel_bias_sch.png doc/cravel_core_sch.png
+
+.PHONY: schematic-png
+schematic-png: $(SCHEMATIC_PNG)
+
+build/schematic/%.svg: cells/%.sch $(wildcard cells/*.sym) | machine
+	mkdir -p $(@D) "$$HOME/.xschem"
+	rm -f $@
+	xschem -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set dark_colorscheme 0; append XSCHEM_LIBRARY_PATH :$(CURDIR)/cells' \
+	  --svg --plotfile $(CURDIR)/$@ $<
+	@[ -s $@ ] || { echo "xschem wrote no $@"; exit 1; }
+
+doc/%_sch.png: build/schematic/%.svg doc/plot_schematic.py | $(SETUP)
+	$(PYTHON) -m doc.plot_schematic $< $@ cells/$*.sch
+
 # Magic layout of the core and its LEF abstract; Magic's exit status says nothing,
 # so both are removed first and must exist afterwards
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
