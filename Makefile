@@ -87,7 +87,7 @@ $(GDS) $(LEF) &: layout/cravel_core.tcl layout/fix_gds.py | $(SETUP)
 	rm -f $(GDS) $(LEF)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cravel_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
 	  status=$$?; ! grep -i 'error' build/layout/magic.log && [ $$status -eq 0 ] && [ -s $(GDS) ] && [ -s $(LEF) ] \
-	  || { echo "magic wrote no $(GDS) or no $(LEF)"; rm -f $(GDS) $(LEF); exit 1; }
+	  || { echo "magic failed or wrote no $(GDS) or $(LEF), see build/layout/magic.log"; rm -f $(GDS) $(LEF); exit 1; }
 	$(KLAYOUT_PYTHON) layout/fix_gds.py $(GDS)
 
 layout-png: doc/cravel_core_layout.png
