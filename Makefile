@@ -1,7 +1,7 @@
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CORNERS = tt ss_hot ss_cold ff_cold
 
-.PHONY: all netlists extract embed loadpull crossings mismatch-power powerup schematic-s22 step-compare plots test signoff check clean
+.PHONY: all netlists extract embed loadpull crossings mismatch-power modes powerup schematic-s22 step-compare plots test signoff check clean
 
 all: netlists
 
@@ -115,6 +115,12 @@ crossings: $(EXTRACTED) | $(SETUP)
 mismatch-power: netlists layout | $(SETUP)
 	signoff sim signoff/cravel.toml power --corner ss_hot --samples 20 --out build/signoff/mismatch_power -j 4
 	$(PYTHON) -m cravel.mismatch build/signoff/mismatch_power/spec/power
+
+# the power and sparam benches at tt for each trim code, committed, and the datasheet's
+# modes table made from that record (the four power runs side by side, one ngspice thread each)
+modes: netlists layout | $(SETUP)
+	$(PYTHON) -m cravel.modes --folder build/modes -j 4
+	$(PYTHON) -m doc.modes runs/modes.csv doc/datasheet_modes.rst
 
 # power-up and PD release of the whole driver at 27 C and 85 C, committed
 powerup: $(EXTRACTED) | $(SETUP)

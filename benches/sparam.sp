@@ -11,12 +11,13 @@ xref2 vcc iref2 iref_source iref=1.5m
 * start each HBT with current flowing, so the operating point needs no gmin stepping
 .nodeset v(xdut.db)=0.88 v(xdut.pb)=0.9 v(xdut.xcore.vbd)=0.9 v(xdut.xcore.vbp)=0.91 v(iref1)=0.9 v(iref2)=0.92 v(vcc)=1.19 v(xdut.pout)=1.18 v(xdut.pin)=1.18 v(xdut.dout)=1.18
 
-* static pins: pd low, trim code 01
+* static pins: pd low, trim code 01 unless the sign-off sets trim (00, 01, 10, 11 arrive as 0, 1, 10, 11)
+.param trim = 1
 vpd pdsrc 0 0
 rpd pdsrc pd 1k
-vtrim1 trim1src 0 0
+vtrim1 trim1src 0 {floor(trim/10)*vdd}
 rtrim1 trim1src trim1 1k
-vtrim0 trim0src 0 {vdd}
+vtrim0 trim0src 0 {(trim - 10*floor(trim/10))*vdd}
 rtrim0 trim0src trim0 1k
 
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

@@ -16,13 +16,47 @@ LOAD = 50.0
 RISE = 100e-12
 WINDOW = 0.5e-9
 
+# trim codes
+# The sign-off hands a trim code over as a number (11.0, 1.0), so 00 and 01
+# arrive as 0 and 1.
+TRIM_CODES = ("00", "01", "10", "11")
+DEFAULT_TRIM = "01"
+
+
+class TrimError(measure.MeasureError):
+    pass
+
+
+def trim_code(text):
+    """The code 00, 01, 10 or 11 from the sign-off's parameter."""
+    try:
+        number = float(text)
+    except (TypeError, ValueError):
+        raise TrimError(f"trim code {text!r} is not a number") from None
+    code = f"{int(number):02d}" if math.isfinite(number) and number == int(number) else None
+    if code not in TRIM_CODES:
+        raise TrimError(f"trim code {text!r} is none of {', '.join(TRIM_CODES)}")
+    return code
+
+
+def trim_from_environment():
+    """The trim code that the sign-off sets in SIGNOFF_TRIM, or None where it sets none."""
+    text = os.environ.get("SIGNOFF_TRIM")
+    return None if text is None else trim_code(text)
+
+
+def trim_parameters(code):
+    return f".param trim1_state = {code[0]} trim0_state = {code[1]}\n"
+
+
 # power sweep
 # The -60 dBm level is the small-signal reference and -50 dBm its check. Only
-# the levels that bracket 4 dBm out and OP1dB are held, 0.5 dB apart, because
-# rectified base current moves the bias within about 2 ns and the card's
-# thermal time constant is 4.9 ns, so a short level reads too little
-# compression there. A held level's settling is judged between its last 0.5 ns
-# window and the 0.5 ns window that ends 5 ns before that one starts.
+# the levels that bracket 4 dBm out, OP1dB and the back-off point are held,
+# 0.5 dB apart, because rectified base current moves the bias within about
+# 2 ns and the card's thermal time constant is 4.9 ns, so a short level reads
+# too little compression there and a DC current that has not settled. A held
+# level's settling is judged between its last 0.5 ns window and the 0.5 ns
+# window that ends 5 ns before that one starts.
 Level = namedtuple("Level", "start stop dbm held")
 REFERENCE = (-60.0, -50.0)
 SHORT = 2.5e-9
@@ -39,14 +73,16 @@ SATURATION_LENGTH = 2.5e-9
 SATURATION_CLEARANCE = 3.0
 
 # placement ramp: a reference hold well below 4 dBm out, then a rise through
-# both points at 2 dB/ns, read three periods at a time
+# the back-off point, 4 dBm out and OP1dB at 2 dB/ns, read three periods at a time
+# The ramp starts 10 dB under 4 dBm out, below OP1dB - 8 dB wherever OP1dB
+# stays under 12 dBm.
 # The reference window ends 0.2 ns before the hold, so that its output, read
 # one group delay later, does not reach the step up to the ramp. The ramp is
 # read from 0.3 ns after that step.
 RAMP_REFERENCE_BACKOFF = 20.0
 RAMP_REFERENCE = (0.5e-9, 1.0e-9)
 RAMP_HOLD = 1.2e-9
-RAMP_BELOW = 1.0
+RAMP_BELOW = 10.0
 RAMP_ABOVE = 8.0
 RAMP_RATE = 2e9
 RAMP_SKIP = 0.3e-9
@@ -60,6 +96,13 @@ SCHEDULE_FILE = "power_levels.txt"
 # bias settles more slowly.
 SPAN_4DBM = (-0.5, 0.5)
 SPAN_OP1DB = (-0.5, 0.5)
+
+# the EVM's operating point, OP1dB - 8 dB out, bracketed by two held levels
+# 0.5 dB apart
+# There the sweep is nearly linear, so the ramp's estimate lies closer than at
+# the other two points.
+BACKOFF = 8.0
+SPAN_BACKOFF = (-0.25, 0.25)
 
 
 def sweep_schedule(held):
@@ -133,17 +176,22 @@ def ramp_curve(table, start, stop, delay=0.0):
 
 
 def ramp_points_of_interest(table, start, stop, delay=0.0):
-    """Available input in dBm where the ramp's output reaches 4 dBm and where its gain has fallen 1 dB."""
+    """Available input in dBm where the ramp's output reaches 4 dBm, where its gain has fallen 1 dB,
+    and where its output reaches OP1dB - 8 dB."""
     inputs, outputs, gains, reference = ramp_curve(table, start, stop, delay)
     at_four = measure.first_crossing(inputs, outputs, 4.0)
     at_one = measure.first_crossing(inputs, reference - gains, 1.0)
-    return at_four, at_one
+    at_backoff = measure.first_crossing(inputs, outputs, at_one + reference - 1.0 - BACKOFF)
+    return at_four, at_one, at_backoff
 
 
-def place_levels(at_four, at_one):
-    """Held levels 0.5 dB apart over a span around each point, both spans merged where they overlap."""
-    spans = sorted([(at_four + SPAN_4DBM[0], at_four + SPAN_4DBM[1]),
-                    (at_one + SPAN_OP1DB[0], at_one + SPAN_OP1DB[1])])
+def place_levels(at_four, at_one, at_backoff=None):
+    """Held levels 0.5 dB apart over a span around each point, spans merged where they overlap."""
+    spans = [(at_four + SPAN_4DBM[0], at_four + SPAN_4DBM[1]),
+             (at_one + SPAN_OP1DB[0], at_one + SPAN_OP1DB[1])]
+    if at_backoff is not None:
+        spans.append((at_backoff + SPAN_BACKOFF[0], at_backoff + SPAN_BACKOFF[1]))
+    spans.sort()
     merged = [list(spans[0])]
     for low, high in spans[1:]:
         if low <= merged[-1][1] + STEP:
@@ -234,6 +282,19 @@ def _step(name, levels, values, target, point):
     say(name, high.dbm - low.dbm)
 
 
+def _backoff(levels, output, pae, op1db):
+    """PAE at OP1dB - 8 dB out, between the two held levels that bracket it, or nan with the reason."""
+    if op1db is None:
+        print("pae_backoff_pct = nan (no OP1dB)")
+        return
+    target = op1db - BACKOFF
+    say("backoff_output_dbm", target)
+    try:
+        say("pae_backoff_pct", measure.between_held(output, pae, [level.held for level in levels], target))
+    except measure.MeasureError as error:
+        print(f"pae_backoff_pct = nan ({error})")
+
+
 def power(folder, levels=None):
     if levels is None:
         levels = read_schedule(folder / SCHEDULE_FILE)
@@ -279,9 +340,12 @@ def power(folder, levels=None):
     except measure.MeasureError as error:
         print(f"compression_db = nan ({error})")
     try:
-        say("op1db_dbm", measure.output_1db(sweep_output, sweep_gain, reference))
+        op1db = measure.output_1db(sweep_output, sweep_gain, reference)
+        say("op1db_dbm", op1db)
     except measure.MeasureError as error:
+        op1db = None
         print(f"op1db_dbm = nan ({error})")
+    _backoff(levels, output, pae, op1db)
     _step("step_4dbm_db", sweep_levels, sweep_output, 4.0, "4 dBm out")
     _step("step_op1db_db", sweep_levels, [reference - each for each in sweep_gain], 1.0, "OP1dB")
     for level, out, each, efficiency in zip(levels, output, gain, pae):
@@ -412,8 +476,10 @@ def band(folder):
 
 
 def sparam(folder):
+    code = trim_from_environment()
     operating_point(folder)
     band(folder)
+    print(f"trim code {code or DEFAULT_TRIM}")
 
 
 def main(arguments):

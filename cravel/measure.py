@@ -161,6 +161,37 @@ def output_1db(output_dbm, gain_db, reference_db):
     raise MeasureError(f"the gain never falls 1 dB (largest drop {drop.max():.2f} dB)")
 
 
+def between_held(output_dbm, values, held, target_dbm):
+    """Value at target_dbm out, interpolated linearly in dB between the two neighbouring levels that bracket it.
+
+    The levels may come in any order, and both neighbours must be held levels.
+    """
+    try:
+        output_dbm, values = np.asarray(output_dbm, float), np.asarray(values, float)
+        target_dbm = float(target_dbm)
+    except (TypeError, ValueError):
+        raise MeasureError("an output power or a value is not a number") from None
+    held = list(held)
+    if output_dbm.ndim != 1 or output_dbm.size < 2 or values.shape != output_dbm.shape or len(held) != output_dbm.size:
+        raise MeasureError("an interpolation needs at least two levels, each with an output power, a value and a held flag")
+    if not all(isinstance(flag, (bool, np.bool_)) for flag in held):
+        raise MeasureError("a held flag is neither true nor false")
+    if not (np.all(np.isfinite(output_dbm)) and np.all(np.isfinite(values)) and math.isfinite(target_dbm)):
+        raise MeasureError("a level or the target is not finite")
+    order = np.argsort(output_dbm, kind="stable")
+    output_dbm, values, held = output_dbm[order], values[order], [bool(held[index]) for index in order]
+    if np.any(np.diff(output_dbm) <= 0):
+        raise MeasureError("two levels give the same output power")
+    if not output_dbm[0] <= target_dbm <= output_dbm[-1]:
+        raise MeasureError(f"{target_dbm:.2f} dBm lies outside the levels, {output_dbm[0]:.2f} to {output_dbm[-1]:.2f} dBm")
+    index = max(1, int(np.searchsorted(output_dbm, target_dbm)))
+    low, high = output_dbm[index - 1], output_dbm[index]
+    if not (held[index - 1] and held[index]):
+        raise MeasureError(f"{target_dbm:.2f} dBm lies between {low:+.2f} and {high:+.2f} dBm out, not both held")
+    share = (target_dbm - low) / (high - low)
+    return float(values[index - 1] + share * (values[index] - values[index - 1]))
+
+
 def power_added_efficiency(output_w, input_w, supply_w):
     """PAE in percent: output less the power delivered into the input, over all DC power."""
     if not supply_w > 0:

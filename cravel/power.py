@@ -1,5 +1,9 @@
-"""Power bench of the whole driver at one corner, run by the sign-off as a command bench."""
+"""Power bench of the whole driver at one corner, run by the sign-off as a command bench.
 
+It runs at trim code 01 unless the sign-off sets trim (SIGNOFF_TRIM).
+"""
+
+import functools
 import math
 import os
 import re
@@ -67,7 +71,7 @@ def transient(stop, saved, derived, written, file):
                       f"wrdata {file} {' '.join(written)}"]) + "\n"
 
 
-def small_signal(folder, header, netlist):
+def small_signal(folder, header, netlist, trim=""):
     """Transducer gain in dB at 60 GHz and group delay in s from an ac run at the operating point."""
     control = ("ac lin 3 59e9 61e9\n"
                "let response = 2*v(rfout)\n"
@@ -75,7 +79,7 @@ def small_signal(folder, header, netlist):
                "let delay_ac_ps = -1e12*ph(response[2]/response[0])/(2*pi*2e9)\n"
                "print gain_ac_db\n"
                "print delay_ac_ps\n")
-    log = simulate(folder, "smallsignal", deck(header, netlist, "vamplitude amplitude 0 0", control))
+    log = simulate(folder, "smallsignal", deck(header, netlist, trim + "vamplitude amplitude 0 0", control))
     values = []
     for name in ("gain_ac_db", "delay_ac_ps"):
         found = re.findall(rf"^{name}\s*=\s*(\S+)", log, re.M)
@@ -88,28 +92,31 @@ def small_signal(folder, header, netlist):
     return values[0], values[1] * 1e-12
 
 
-def run(folder, header, netlist):
-    gain, delay = small_signal(folder, header, netlist)
+def run(folder, header, netlist, code=benches.DEFAULT_TRIM):
+    trim = benches.trim_parameters(code)
+    print(f"trim code {code}")
+    gain, delay = small_signal(folder, header, netlist, trim)
     benches.say("gain_ac_db", gain)
     benches.say("delay_ac_ps", delay * 1e12)
 
     # placement ramp
     points, start, stop = benches.ramp_plan(gain)
     control = transient(stop, ["v(emf)", "v(rfout)"], [], ["v(emf)", "v(rfout)"], "ramp.txt")
-    simulate(folder, "ramp", deck(header, netlist, benches.pwl_text(points), control))
+    simulate(folder, "ramp", deck(header, netlist, trim + benches.pwl_text(points), control))
     table = measure.read_table(folder / "ramp.txt", ["v(emf)", "v(rfout)"])
-    at_four, at_one = benches.ramp_points_of_interest(table, start, stop, delay)
+    at_four, at_one, at_backoff = benches.ramp_points_of_interest(table, start, stop, delay)
     benches.say("ramp_4dbm_input_dbm", at_four)
     benches.say("ramp_op1db_input_dbm", at_one)
+    benches.say("ramp_backoff_input_dbm", at_backoff)
 
     # held sweep
-    levels = benches.sweep_schedule(benches.place_levels(at_four, at_one))
+    levels = benches.sweep_schedule(benches.place_levels(at_four, at_one, at_backoff))
     benches.write_schedule(folder / benches.SCHEDULE_FILE, levels)
     control = transient(levels[-1].stop, ["v(emf)", "v(rfout)", "v(rfin)", "v(vccdut)", "i(vammvcc)", "i(vammref1)", "i(vammref2)"],
                         ["idc = i(vammvcc) + i(vammref1) + i(vammref2)", "pdc = v(vccdut)*idc",
                          "pin = v(rfin)*(v(emf) - v(rfin))/50"],
                         ["v(emf)", "v(rfout)", "pdc", "idc", "pin"], "power.txt")
-    simulate(folder, "sweep", deck(header, netlist, benches.pwl_text(benches.sweep_points(levels)), control))
+    simulate(folder, "sweep", deck(header, netlist, trim + benches.pwl_text(benches.sweep_points(levels)), control))
     benches.power(folder, levels)
 
 
@@ -128,7 +135,12 @@ def command(run, failures=(SimulationError, measure.MeasureError)):
 
 
 def main():
-    return command(run)
+    try:
+        code = benches.trim_from_environment() or benches.DEFAULT_TRIM
+    except benches.TrimError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return command(functools.partial(run, code=code))
 
 
 if __name__ == "__main__":

@@ -7,8 +7,6 @@ run is made, at that code.
 
 import concurrent.futures
 import functools
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -21,8 +19,6 @@ TEMPLATE = ROOT / "benches" / "stress.sp"
 # figure by more than 0.2 % against this length.
 STOP = 20e-9
 SCALES = {"nominal": 1.0, "raised": 1.1}
-DEFAULT_TRIM = "01"
-TRIM_CODES = ("00", "01", "10", "11")
 SAVED = ["v(xdut.dc)", "v(xdut.de)", "v(xdut.pc)", "v(xdut.pe)", "v(xdut.db)", "v(xdut.pb)",
          "i(l.xdut.xlst1.l0)", "i(l.xdut.xlst2.l0)"]
 DERIVED = ["vce_driver = v(xdut.dc) - v(xdut.de)",
@@ -34,25 +30,8 @@ DERIVED = ["vce_driver = v(xdut.dc) - v(xdut.de)",
 WRITTEN = ["vce_driver", "vce_power", "vbe_driver", "vbe_power", "ic_driver", "ic_power"]
 
 
-class TrimError(ValueError):
-    pass
-
-
-def trim_code(text):
-    """The code 00, 01, 10 or 11 from the sign-off's parameter, which arrives as a number (11.0, 1.0)."""
-    try:
-        number = float(text)
-    except (TypeError, ValueError):
-        raise TrimError(f"trim code {text!r} is not a number") from None
-    code = f"{int(number):02d}" if math.isfinite(number) and number == int(number) else None
-    if code not in TRIM_CODES:
-        raise TrimError(f"trim code {text!r} is none of {', '.join(TRIM_CODES)}")
-    return code
-
-
 def stimulus(name, code):
-    return (f".param iref_scale = {SCALES[name]}\n"
-            f".param trim1_state = {code[0]} trim0_state = {code[1]}\n")
+    return f".param iref_scale = {SCALES[name]}\n" + benches.trim_parameters(code)
 
 
 def one(folder, header, netlist, name, code):
@@ -67,16 +46,15 @@ def one(folder, header, netlist, name, code):
 def run(folder, header, netlist, code=None):
     names = list(SCALES) if code is None else ["nominal"]
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
-        runs = {name: pool.submit(one, folder, header, netlist, name, code or DEFAULT_TRIM) for name in names}
+        runs = {name: pool.submit(one, folder, header, netlist, name, code or benches.DEFAULT_TRIM) for name in names}
         files = {name: run.result() for name, run in runs.items()}
     benches.stress(folder, files)
 
 
 def main():
-    text = os.environ.get("SIGNOFF_TRIM")
     try:
-        code = None if text is None else trim_code(text)
-    except TrimError as error:
+        code = benches.trim_from_environment()
+    except benches.TrimError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return command(functools.partial(run, code=code))

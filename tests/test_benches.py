@@ -59,6 +59,8 @@ INPUTS = np.linspace(-40, 0, 40001)
 GAINS = np.array([transducer_gain(level) for level in INPUTS])
 AT_FOUR = float(np.interp(4.0, INPUTS + GAINS, INPUTS))
 AT_ONE = float(INPUTS[np.argmax(SMALL - GAINS >= 1)])
+OP1DB = AT_ONE + float(GAINS[np.argmax(SMALL - GAINS >= 1)])
+AT_BACKOFF = float(np.interp(OP1DB - benches.BACKOFF, INPUTS + GAINS, INPUTS))
 
 
 def sweep_file(path, levels, settle=0.0, current_settle=0.0):
@@ -103,6 +105,29 @@ def test_power_sweep_of_a_known_curve(tmp_path, capsys):
                                               abs=0.02)
 
 
+def test_backoff_pae_of_a_known_curve(tmp_path, capsys):
+    levels = benches.sweep_schedule(benches.place_levels(AT_FOUR, AT_ONE, AT_BACKOFF))
+    assert sum(level.held for level in levels) == 8
+    sweep_file(tmp_path / "power.txt", levels)
+    benches.power(tmp_path, levels)
+    found = figures(capsys)
+    assert found["backoff_output_dbm"] == pytest.approx(found["op1db_dbm"] - 8)
+    # 40 mW of DC and no input power: PAE is the output over 0.4 mW
+    expected = 1e-3 * 10 ** (found["backoff_output_dbm"] / 10) / 0.4e-3
+    assert found["pae_backoff_pct"] == pytest.approx(expected, rel=0.005)
+    assert found["pae_backoff_pct"] == pytest.approx(1.66, abs=0.01)
+    assert found["settle_current_pct"] < 0.01
+
+
+def test_backoff_between_short_levels_fails(tmp_path, capsys):
+    levels = benches.sweep_schedule(benches.place_levels(AT_FOUR, AT_ONE))
+    sweep_file(tmp_path / "power.txt", levels)
+    benches.power(tmp_path, levels)
+    text = capsys.readouterr().out
+    assert "pae_backoff_pct = nan (" in text and "not both held" in text
+    assert "op1db_dbm = nan" not in text
+
+
 def test_settle_windows_lie_5_ns_apart(tmp_path, capsys):
     levels = benches.sweep_schedule(benches.place_levels(AT_FOUR, AT_ONE))
     sweep_file(tmp_path / "power.txt", levels, settle=0.05, current_settle=0.1)
@@ -142,6 +167,7 @@ def test_sweep_that_never_compresses_fails_its_step(tmp_path, capsys):
 
 def test_placement_brackets_each_point():
     assert benches.place_levels(-19.0, -14.6) == [-19.5, -19.0, -18.5, -15.1, -14.6, -14.1]
+    assert benches.place_levels(-19.0, -14.6, -23.0) == [-23.25, -22.75, -19.5, -19.0, -18.5, -15.1, -14.6, -14.1]
     # points 0.8 dB apart share one run of levels
     assert benches.place_levels(-13.0, -12.2) == [-13.6, -13.1, -12.6, -12.1, -11.6]
     # the order of the two points does not matter
@@ -172,24 +198,27 @@ def ramp_file(path, gain_db, delay=0.0):
     return start, stop
 
 
-def test_ramp_finds_both_points(tmp_path):
+def test_ramp_finds_every_point(tmp_path):
     assert AT_FOUR == pytest.approx(-21.47, abs=0.01)
     assert AT_ONE == pytest.approx(-18.70, abs=0.01)
+    assert AT_BACKOFF == pytest.approx(-27.56, abs=0.01)
     start, stop = ramp_file(tmp_path / "ramp.txt", SMALL)
     table = measure.read_table(tmp_path / "ramp.txt", ["v(emf)", "v(rfout)"])
-    at_four, at_one = benches.ramp_points_of_interest(table, start, stop)
+    at_four, at_one, at_backoff = benches.ramp_points_of_interest(table, start, stop)
     assert at_four == pytest.approx(AT_FOUR, abs=0.03)
     assert at_one == pytest.approx(AT_ONE, abs=0.03)
+    assert at_backoff == pytest.approx(AT_BACKOFF, abs=0.03)
 
 
 def test_ramp_reads_past_the_drivers_group_delay(tmp_path):
     start, stop = ramp_file(tmp_path / "ramp.txt", SMALL, delay=56e-12)
     table = measure.read_table(tmp_path / "ramp.txt", ["v(emf)", "v(rfout)"])
-    at_four, at_one = benches.ramp_points_of_interest(table, start, stop, delay=56e-12)
+    at_four, at_one, at_backoff = benches.ramp_points_of_interest(table, start, stop, delay=56e-12)
     assert at_four == pytest.approx(AT_FOUR, abs=0.03)
     assert at_one == pytest.approx(AT_ONE, abs=0.03)
+    assert at_backoff == pytest.approx(AT_BACKOFF, abs=0.03)
     # read without the delay, 0.11 dB of gain goes missing and OP1dB moves 0.46 dB on this gentle curve
-    _, early = benches.ramp_points_of_interest(table, start, stop)
+    _, early, _ = benches.ramp_points_of_interest(table, start, stop)
     assert AT_ONE - early == pytest.approx(0.46, abs=0.05)
 
 
@@ -306,14 +335,14 @@ def test_stress_with_a_reversed_current_fails(tmp_path):
 
 @pytest.mark.parametrize("text, code", [("11", "11"), ("11.0", "11"), ("10", "10"), ("1.0", "01"), ("01", "01"),
                                         ("0", "00")])
-def test_stress_trim_codes(text, code):
-    assert stress.trim_code(text) == code
+def test_trim_codes(text, code):
+    assert benches.trim_code(text) == code
 
 
 @pytest.mark.parametrize("text", ["2", "12", "100", "1.5", "-1", "-11", "nan", "inf", "", "nokit", None])
-def test_stress_other_trim_codes_fail(text):
-    with pytest.raises(stress.TrimError):
-        stress.trim_code(text)
+def test_other_trim_codes_fail(text):
+    with pytest.raises(benches.TrimError):
+        benches.trim_code(text)
 
 
 def test_stress_deck_drives_three_dbm_at_the_trim_code():
@@ -328,6 +357,49 @@ def test_stress_deck_drives_three_dbm_at_the_trim_code():
 def test_stress_trim_from_the_environment(monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_TRIM", "3")
     assert stress.main() == 1
+    assert "none of 00, 01, 10, 11" in capsys.readouterr().err
+
+
+def test_power_trim_from_the_environment(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_TRIM", "12")
+    assert power.main() == 1
+    assert "none of 00, 01, 10, 11" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text, code", [(None, "01"), ("11.0", "11"), ("0.0", "00"), ("10", "10")])
+def test_power_decks_carry_the_trim_code(tmp_path, monkeypatch, capsys, text, code):
+    decks = []
+
+    def stop(folder, name, deck):
+        decks.append(deck)
+        raise power.SimulationError("stopped after the first deck")
+
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_TRIM", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TRIM", text)
+    monkeypatch.setattr(power, "simulate", stop)
+    assert power.main() == 1
+    assert len(decks) == 1
+    assert decks[0].count(f".param trim1_state = {code[0]} trim0_state = {code[1]}\n") == 1
+    assert f"trim code {code}" in capsys.readouterr().out.splitlines()
+    template = power.TEMPLATE.read_text()
+    assert "vtrim1 trim1src 0 {trim1_state*vdd}" in template and "vtrim0 trim0src 0 {trim0_state*vdd}" in template
+
+
+def test_sparam_post_names_its_trim_code(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.log").write_text("Doing analysis at TEMP = 27\n")
+    monkeypatch.setattr(benches, "band", lambda folder: None)
+    monkeypatch.setenv("SIGNOFF_TRIM", "10.0")
+    assert benches.main(["sparam", str(tmp_path)]) == 0
+    assert "trim code 10" in capsys.readouterr().out.splitlines()
+    monkeypatch.delenv("SIGNOFF_TRIM")
+    assert benches.main(["sparam", str(tmp_path)]) == 0
+    assert "trim code 01" in capsys.readouterr().out.splitlines()
+    monkeypatch.setenv("SIGNOFF_TRIM", "2")
+    assert benches.main(["sparam", str(tmp_path)]) == 1
     assert "none of 00, 01, 10, 11" in capsys.readouterr().err
 
 

@@ -123,6 +123,48 @@ def test_falling_or_short_values_have_no_crossing():
         measure.first_crossing([0.0, 1.0], [0.0, 1.0, 2.0], 0.5)
 
 
+# held levels 0.5 dB apart around -1 dBm out, a short level on either side
+BACKOFF_OUTPUT = [-20.0, -1.5, -1.0, -0.5, 3.0]
+BACKOFF_PAE = [0.3, 2.0, 2.4, 2.8, 6.0]
+BACKOFF_HELD = [False, True, True, True, False]
+
+
+@pytest.mark.parametrize("order", [slice(None), slice(None, None, -1), [2, 0, 4, 1, 3]])
+def test_between_held_in_any_order(order):
+    output, pae, held = (np.array(column, dtype=object if column is BACKOFF_HELD else float)[order]
+                         for column in (BACKOFF_OUTPUT, BACKOFF_PAE, BACKOFF_HELD))
+    assert measure.between_held(output, pae, list(held), -1.2) == pytest.approx(2.24)
+    assert measure.between_held(output, pae, list(held), -0.6) == pytest.approx(2.72)
+    assert measure.between_held(output, pae, list(held), -1.0) == pytest.approx(2.4)
+
+
+def test_between_held_of_a_falling_value():
+    assert measure.between_held([-1.0, -0.5], [5.0, 3.0], [True, True], -0.875) == pytest.approx(4.5)
+
+
+@pytest.mark.parametrize("target, message", [(-25.0, "outside the levels"), (3.5, "outside the levels"),
+                                             (-5.0, "not both held"), (1.0, "not both held")])
+def test_between_held_outside_the_held_levels_fails(target, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.between_held(BACKOFF_OUTPUT, BACKOFF_PAE, BACKOFF_HELD, target)
+
+
+@pytest.mark.parametrize("output, pae, held, target", [
+    ([-1.5, "x"], [2.0, 2.4], [True, True], -1.2),
+    ([-1.5, -1.0], [2.0, math.nan], [True, True], -1.2),
+    ([-1.5, -1.0], [2.0, 2.4], [True, True], math.nan),
+    ([-1.5, -1.0], [2.0], [True, True], -1.2),
+    ([-1.5, -1.0], [2.0, 2.4], [True], -1.2),
+    ([-1.5, -1.0], [2.0, 2.4], [1, "yes"], -1.2),
+    ([-1.0, -1.0], [2.0, 2.4], [True, True], -1.0),
+    ([-1.0], [2.0], [True], -1.0),
+    ([], [], [], -1.0),
+])
+def test_garbled_levels_fail_between_held(output, pae, held, target):
+    with pytest.raises(measure.MeasureError):
+        measure.between_held(output, pae, held, target)
+
+
 def test_power_added_efficiency_subtracts_the_input():
     assert measure.power_added_efficiency(0.010, 0.001, 0.045) == pytest.approx(20.0)
     assert measure.power_added_efficiency(0.010, 0.0, 0.045) == pytest.approx(22.222, rel=1e-4)
