@@ -112,6 +112,24 @@ and ss_cold, and at tt it holds the channels' edges, 57.24 to 65.88 GHz. At ff_c
 up by about 3.6 GHz and its lower edge lies at 58.62 GHz, 0.30 GHz above the centre of channel 1.
 S11 and S22 are matched near 60 GHz and rise towards the channels' edges.
 
+Modes
+-----
+
+The trim code sets the quiescent current of both stages, so each code is a mode of the driver. The
+table gives each code's figures at tt from ``make modes`` on commit 9aff7bb, which ran the power and
+the sparam bench once for each code (``signoff sim signoff/cravel.toml power --corner tt --at
+trim=11`` for code 11). Only code 01 is judged by the sign-off. The PAE at OP1dB - 8 dB is taken at
+the average output of the EVM record, interpolated in output power between two levels held 10 ns
+that bracket it.
+
+.. include:: datasheet_modes.rst
+
+Code 00 takes the least DC power, 33.9 mW against 39.1 mW at code 01, with nearly the same PAE at
+OP1dB - 8 dB (2.04 against 2.06 %), so it suits outputs that stay well under its OP1dB of 6.50 dBm.
+Codes 10 and 11 add at most 0.18 dB of OP1dB but lower the compression at 4 dBm out from 0.33 dB to
+0.22 and 0.17 dB. Code 11 therefore suits an output held near 4 dBm where linearity counts for more
+than the 13.1 mW of extra DC power and the lower PAE.
+
 Sign-off rows
 -------------
 
@@ -159,7 +177,9 @@ Large-signal response
    Transducer gain, output power and power-added efficiency at 60 GHz against available input power.
 
 The power sweep holds the levels around the 4 dBm output point and OP1dB for 10 ns each, 0.5 dB
-apart, and reads the others over 2.5 ns. The small-signal reference is the level at -60 dBm, left
+apart, and reads the others over 2.5 ns. From commit 9aff7bb it also holds two levels 0.5 dB apart
+around OP1dB - 8 dB, for the PAE given under Modes. The curves above come from the sign-off of
+commit c36ba47, which held no levels there. The small-signal reference is the level at -60 dBm, left
 of the plotted range. PAE counts the power delivered into RFIN and all DC power, the reference inputs
 included.
 

@@ -369,6 +369,7 @@ CORNER_FIGURES = [
     ("compression at 4 dBm out", "dB", "power", ("compression_db",), "{:.2f}"),
     ("OP1dB", "dBm", "power", ("op1db_dbm",), "{:.1f}"),
     ("peak PAE", "%", "power", ("pae_peak_pct",), "{:.1f}"),
+    ("PAE at OP1dB - 8 dB", "%", "power", ("pae_backoff_pct",), "{:.2f}"),
     ("saturated output", "dBm", "power", ("psat_dbm",), "{:.1f}"),
     ("quiescent DC power", "mW", "quiet", ("dc_power_mw",), "{:.1f}"),
     ("OP1dB of the model", "dBm", "model", ("op1db_dbm",), "{:.2f}"),
