@@ -74,8 +74,8 @@ SATURATION_CLEARANCE = 3.0
 
 # placement ramp: a reference hold well below 4 dBm out, then a rise through
 # the back-off point, 4 dBm out and OP1dB at 2 dB/ns, read three periods at a time
-# The ramp starts 10 dB under 4 dBm out, below OP1dB - 8 dB wherever OP1dB
-# stays under 12 dBm.
+# The ramp starts 10 dB under 4 dBm out and is read from 0.6 dB above that, so
+# OP1dB - 8 dB lies on it wherever OP1dB is above about 3 dBm.
 # The reference window ends 0.2 ns before the hold, so that its output, read
 # one group delay later, does not reach the step up to the ramp. The ramp is
 # read from 0.3 ns after that step.
@@ -99,8 +99,8 @@ SPAN_OP1DB = (-0.5, 0.5)
 
 # the EVM's operating point, OP1dB - 8 dB out, bracketed by two held levels
 # 0.5 dB apart
-# There the sweep is nearly linear, so the ramp's estimate lies closer than at
-# the other two points.
+# At tt the ramp put it within 0.05 dB of where the held levels found it at
+# every trim code, so two levels leave 0.2 dB to spare.
 BACKOFF = 8.0
 SPAN_BACKOFF = (-0.25, 0.25)
 
@@ -177,11 +177,15 @@ def ramp_curve(table, start, stop, delay=0.0):
 
 def ramp_points_of_interest(table, start, stop, delay=0.0):
     """Available input in dBm where the ramp's output reaches 4 dBm, where its gain has fallen 1 dB,
-    and where its output reaches OP1dB - 8 dB."""
+    and where its output reaches OP1dB - 8 dB (None where that lies below the ramp)."""
     inputs, outputs, gains, reference = ramp_curve(table, start, stop, delay)
     at_four = measure.first_crossing(inputs, outputs, 4.0)
     at_one = measure.first_crossing(inputs, reference - gains, 1.0)
-    at_backoff = measure.first_crossing(inputs, outputs, at_one + reference - 1.0 - BACKOFF)
+    # a back-off point below the ramp costs only its own figure, never the binding rows
+    try:
+        at_backoff = measure.first_crossing(inputs, outputs, at_one + reference - 1.0 - BACKOFF)
+    except measure.MeasureError:
+        at_backoff = None
     return at_four, at_one, at_backoff
 
 

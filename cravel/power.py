@@ -107,7 +107,10 @@ def run(folder, header, netlist, code=benches.DEFAULT_TRIM):
     at_four, at_one, at_backoff = benches.ramp_points_of_interest(table, start, stop, delay)
     benches.say("ramp_4dbm_input_dbm", at_four)
     benches.say("ramp_op1db_input_dbm", at_one)
-    benches.say("ramp_backoff_input_dbm", at_backoff)
+    if at_backoff is None:
+        print(f"ramp_backoff_input_dbm = nan (OP1dB - {benches.BACKOFF:g} dB out lies below the ramp)")
+    else:
+        benches.say("ramp_backoff_input_dbm", at_backoff)
 
     # held sweep
     levels = benches.sweep_schedule(benches.place_levels(at_four, at_one, at_backoff))

@@ -222,6 +222,16 @@ def test_ramp_reads_past_the_drivers_group_delay(tmp_path):
     assert AT_ONE - early == pytest.approx(0.46, abs=0.05)
 
 
+def test_ramp_that_starts_above_the_backoff_point_places_only_the_others(tmp_path):
+    # a plan made for 5 dB too little gain starts near -0.4 dBm out, above OP1dB - 8 dB
+    start, stop = ramp_file(tmp_path / "ramp.txt", SMALL - 5)
+    table = measure.read_table(tmp_path / "ramp.txt", ["v(emf)", "v(rfout)"])
+    at_four, at_one, at_backoff = benches.ramp_points_of_interest(table, start, stop)
+    assert at_four == pytest.approx(AT_FOUR, abs=0.1) and at_one == pytest.approx(AT_ONE, abs=0.1)
+    assert at_backoff is None
+    assert benches.place_levels(at_four, at_one, at_backoff) == benches.place_levels(at_four, at_one)
+
+
 def test_ramp_that_never_compresses_fails(tmp_path):
     # a plan made for 20 dB too little gain stops far below both points
     start, stop = ramp_file(tmp_path / "ramp.txt", SMALL + 20)
