@@ -71,7 +71,7 @@ def transient(stop, saved, derived, written, file):
                       f"wrdata {file} {' '.join(written)}"]) + "\n"
 
 
-def small_signal(folder, header, netlist, trim=""):
+def small_signal(folder, header, netlist, trim):
     """Transducer gain in dB at 60 GHz and group delay in s from an ac run at the operating point."""
     control = ("ac lin 3 59e9 61e9\n"
                "let response = 2*v(rfout)\n"
