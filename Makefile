@@ -89,12 +89,18 @@ EMBED_SOLVE_power = 0.5
 
 # the drawn core, extracted with capacitance only, as every bench sees it
 EXTRACTED = build/extracted/cravel_core.spice
+# the same netlist with each multi-finger MOS as one device, which the whole driver's
+# sign-off simulates, because every finger costs a model evaluation in every transient
+MERGED = build/extracted/cravel_core_merged.spice
 
-extract: $(EXTRACTED)
+extract: $(EXTRACTED) $(MERGED)
 
 $(EXTRACTED): build/layout/cravel_core.gds build/netlist/cravel_core.spice signoff/cravel_core.toml | $(SETUP)
 	signoff extract signoff/cravel_core.toml cravel_core --out build/signoff/extract -j 1
 	@[ -s $@ ] || { echo "signoff extract wrote no $@"; exit 1; }
+
+$(MERGED): $(EXTRACTED) cravel/merge.py | $(SETUP)
+	$(PYTHON) -m cravel.merge $< $@
 
 runs/embed_%.csv: $(EXTRACTED) netlist/passives.spice cravel/stage.py cravel/embed.py | $(SETUP)
 	$(PYTHON) -m cravel.stage --stage $* --core $(CURDIR)/$(EXTRACTED) --folder build/stage
@@ -143,7 +149,7 @@ test: netlists | $(SETUP)
 # the whole driver on the extracted core
 CONFIGS = signoff/cravel_core.toml signoff/cravel.toml
 
-signoff: netlists layout | $(SETUP)
+signoff: netlists layout $(MERGED) | $(SETUP)
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # CPU time of every process that the sign-offs started and waited for, from the
@@ -152,7 +158,7 @@ CPU_MINUTES = awk 'NR == 2 && NF == 2 && split($$1, user, /[ms]/) == 3 && split(
 	{ printf "signoff CPU time: %.1f min\n", user[1] + user[2] / 60 + kernel[1] + kernel[2] / 60; found = 1 } \
 	END { if (!found) { print "signoff CPU time: no children line in " FILENAME > "/dev/stderr"; exit 1 } }'
 
-check: netlists layout | $(SETUP)
+check: netlists layout $(MERGED) | $(SETUP)
 	$(PYTHON) -m pytest -q $(PYTEST_FLAGS) tests
 	@echo "open items (signoff/pending):"; cat signoff/pending
 	@start=$$(date +%s); status=0; \

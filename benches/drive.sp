@@ -5,8 +5,8 @@
 xdut rfin rfout vccdut 0 iref1dut iref2dut pd trim1 trim0 cravel_pa
 
 xfeed vcc supply_feed vdd_level={vdd}
-xref1 vcc iref1 iref_source iref=0.9m
-xref2 vcc iref2 iref_source iref=1.5m
+xref1 vcc iref1 iref_source iref=1.17m
+xref2 vcc iref2 iref_source iref=1.95m
 vammvcc vcc vccdut 0
 vammref1 iref1 iref1dut 0
 vammref2 iref2 iref2dut 0

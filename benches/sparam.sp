@@ -5,8 +5,8 @@
 xdut rfin rfout vcc 0 iref1 iref2 pd trim1 trim0 cravel_pa
 
 xfeed vcc supply_feed vdd_level={vdd}
-xref1 vcc iref1 iref_source iref=0.9m
-xref2 vcc iref2 iref_source iref=1.5m
+xref1 vcc iref1 iref_source iref=1.17m
+xref2 vcc iref2 iref_source iref=1.95m
 
 * start each HBT with current flowing, so the operating point needs no gmin stepping
 .nodeset v(xdut.db)=0.88 v(xdut.pb)=0.9 v(xdut.xcore.vbd)=0.9 v(xdut.xcore.vbp)=0.91 v(iref1)=0.9 v(iref2)=0.92 v(vcc)=1.19 v(xdut.pout)=1.18 v(xdut.pin)=1.18 v(xdut.dout)=1.18

@@ -4,51 +4,115 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 -300 0 0 {name=p1 lab=VCC}
-C {iopin.sym} -400 -270 0 0 {name=p2 lab=GND}
-C {ipin.sym} -400 -240 0 0 {name=p3 lab=IREF}
-C {opin.sym} -400 -210 0 0 {name=p4 lab=VB}
-C {ipin.sym} -400 -180 0 0 {name=p5 lab=PD}
-C {ipin.sym} -400 -150 0 0 {name=p6 lab=TRIM1}
-C {ipin.sym} -400 -120 0 0 {name=p7 lab=TRIM0}
-T {scale 1.2 is the driver (0.9 mA reference), scale 2 the power stage (1.5 mA)} -420 -380 0 0 0.25 0.25 {}
-T {Each reference must copy the degeneration of its own stage's unit, so the} -420 -355 0 0 0.2 0.2 {}
-T {one cell takes scale as a parameter. Every width follows it.} -420 -340 0 0 0.2 0.2 {}
-T {reference} -40 -200 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 0 -100 0 0 {name=QREF
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 20 -130 2 0 {name=l8 sig_type=std_logic lab=VB}
-C {lab_pin.sym} -20 -100 0 0 {name=l9 sig_type=std_logic lab=BASE}
-C {lab_pin.sym} 20 -70 2 0 {name=l10 sig_type=std_logic lab=E}
-C {lab_pin.sym} 20 -100 2 0 {name=l11 sig_type=std_logic lab=GND}
-T {unit device at the output density} 60 -140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=RE
-w='6u*scale'
-l=0.5u
-model=rppd
-body=GND
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 20 -30 0 0 {name=l12 sig_type=std_logic lab=E}
-C {lab_pin.sym} 20 30 0 0 {name=l13 sig_type=std_logic lab=GND}
-T {27.8 / 16.7 ohm, same Ie Re as the units} 40 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -100 -100 0 0 {name=RBASE
-w=1u
-l='1.8u*scale'
-model=rppd
-body=GND
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} -100 -130 0 0 {name=l14 sig_type=std_logic lab=VB}
-C {lab_pin.sym} -100 -70 0 0 {name=l15 sig_type=std_logic lab=BASE}
-T {640 ohm / 1 kohm, base current correction} -330 -185 0 0 0.2 0.2 {}
-T {The reference base current through it lifts VB by} -330 -170 0 0 0.2 0.2 {}
-T {about what the units' base current costs.} -330 -155 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -200 -250 0 0 {name=RIN
+T {scale 1.2 is the driver (0.9 mA reference), scale 2 the power stage (1.5 mA)} -640 -700 0 0 0.25 0.25 {}
+T {Every width follows scale, so each reference runs at its own stage's unit density.} -640 -675 0 0 0.2 0.2 {}
+T {Codes 00, 01, 10 and 11 sink 0.53, 0.30, 0.13 and 0 of the reference current from VB.} -640 -655 0 0 0.2 0.2 {}
+T {parts the pin from VB} -460 -445 0 0 0.2 0.2 {}
+T {base current correction} -420 -185 0 0 0.2 0.2 {}
+T {unit density} -210 -235 0 0 0.2 0.2 {}
+T {same Ie Re as a unit} -230 -100 0 0 0.2 0.2 {}
+T {2 pF, RF ground at VB} -130 -165 0 0 0.2 0.2 {}
+T {pulls VB low with PD high} -20 -165 0 0 0.2 0.2 {}
+T {replica, base on VB} -10 -505 0 0 0.2 0.2 {}
+T {equal to RE} 130 -360 0 0 0.2 0.2 {}
+T {20 fingers, QRP above saturation} 150 -620 0 0 0.2 0.2 {}
+T {a quarter, less 2 % in the driver} 330 -610 0 0 0.2 0.2 {}
+T {and 1 % more in the power stage} 330 -590 0 0 0.2 0.2 {}
+T {long, so legs match} 200 40 0 0 0.2 0.2 {}
+T {9 fingers, 0.30 of the reference} 530 35 0 0 0.2 0.2 {}
+T {gate on VB} 530 -65 0 0 0.2 0.2 {}
+T {4 fingers, 0.13} 670 35 0 0 0.2 0.2 {}
+T {gate on VB} 670 -65 0 0 0.2 0.2 {}
+T {3 fingers, 0.10, with both low} 810 35 0 0 0.2 0.2 {}
+T {gate on VB} 810 -65 0 0 0.2 0.2 {}
+T {on while its TRIM is low} 810 -260 0 0 0.2 0.2 {}
+T {leg C needs both low} 810 -180 0 0 0.2 0.2 {}
+N -620 -560 200 -560 {}
+N 200 -560 320 -560 {}
+N 320 -560 340 -560 {}
+N -620 -300 -480 -300 {}
+N -480 -300 -320 -300 {}
+N -320 -300 -240 -300 {}
+N -240 -300 -140 -300 {}
+N -140 -300 -40 -300 {}
+N -40 -300 60 -300 {}
+N 60 -300 420 -300 {}
+N 420 -300 500 -300 {}
+N 500 -300 640 -300 {}
+N 640 -300 780 -300 {}
+N -620 120 -240 120 {}
+N -240 120 -140 120 {}
+N -140 120 -40 120 {}
+N -40 120 120 120 {}
+N 120 120 320 120 {}
+N 320 120 500 120 {}
+N 500 120 640 120 {}
+N 640 120 780 120 {}
+N -620 -460 -480 -460 {}
+N -480 -400 -480 -300 {}
+N -240 -230 -240 -300 {}
+N -320 -260 -320 -300 {}
+N -320 -200 -280 -200 {}
+N -240 -170 -240 -140 {}
+N -240 -80 -240 120 {}
+N -140 -230 -140 -300 {}
+N -140 -170 -140 120 {}
+N -40 -230 -40 -300 {}
+N -40 -170 -40 120 {}
+N -620 60 -100 60 {}
+N -100 60 -100 -200 {}
+N -100 -200 -80 -200 {}
+N 80 -460 60 -460 {}
+N 60 -460 60 -300 {}
+N 120 -430 120 -400 {}
+N 120 -340 120 120 {}
+N 120 -490 120 -500 {}
+N 120 -500 200 -500 {}
+N 240 -530 260 -530 {}
+N 260 -530 280 -530 {}
+N 200 -500 260 -500 {}
+N 260 -500 260 -530 {}
+N 320 -500 320 -30 {}
+N 320 -30 360 -30 {}
+N 360 -30 360 0 {}
+N 320 30 320 120 {}
+N 500 -70 500 -30 {}
+N 500 30 500 120 {}
+N 640 -70 640 -30 {}
+N 640 30 640 120 {}
+N 780 -70 780 -30 {}
+N 780 30 780 120 {}
+N 360 0 360 50 {}
+N 360 50 460 50 {}
+N 460 50 600 50 {}
+N 600 50 740 50 {}
+N 740 -100 740 -50 {}
+N 740 -50 600 -50 {}
+N 600 -50 460 -50 {}
+N 460 -50 420 -50 {}
+N 420 -50 420 -300 {}
+N 460 0 460 50 {}
+N 460 -100 460 -50 {}
+N 600 0 600 50 {}
+N 600 -100 600 -50 {}
+N 740 0 740 50 {}
+N 500 -240 500 -130 {}
+N 640 -240 640 -130 {}
+N 780 -160 780 -130 {}
+N 780 -240 780 -220 {}
+N 400 -340 440 -340 {}
+N 440 -340 720 -340 {}
+N 400 -370 580 -370 {}
+N 580 -370 700 -370 {}
+N 440 -340 440 -270 {}
+N 440 -270 460 -270 {}
+N 580 -370 580 -270 {}
+N 580 -270 600 -270 {}
+N 720 -340 720 -270 {}
+N 720 -270 740 -270 {}
+N 700 -370 700 -190 {}
+N 700 -190 740 -190 {}
+C {sg13g2_pr/rppd.sym} -480 -430 0 0 {name=RIN
 w='12u*scale'
 l=0.5u
 model=rppd
@@ -56,97 +120,33 @@ body=GND
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} -200 -280 0 0 {name=l16 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -200 -220 0 0 {name=l17 sig_type=std_logic lab=VB}
-T {13.9 / 8.3 ohm, parts the pin from VB} -180 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 -100 0 0 {name=CVB
+C {sg13g2_pr/npn13G2.sym} -260 -200 0 0 {name=QREF
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {sg13g2_pr/rppd.sym} -320 -230 0 0 {name=RBASE
+w=1u
+l='1.8u*scale'
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/rppd.sym} -240 -110 0 0 {name=RE
+w='6u*scale'
+l=0.5u
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/cap_cmim.sym} -140 -200 0 0 {name=CVB
 model=cap_cmim
 w=36u
 l=36u
 m=1
 spiceprefix=X}
-C {lab_pin.sym} 300 -130 0 0 {name=l18 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 300 -70 0 0 {name=l19 sig_type=std_logic lab=GND}
-T {2 pF, RF ground at VB, settles in about 1 ns} 320 -140 0 0 0.2 0.2 {}
-T {trim down, TRIM0 low} -440 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -400 200 0 0 {name=MDOWN
-l=0.13u
-w='8u*scale'
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as='2.72p*scale'
-ad='2.72p*scale'
-ps='16.68u*scale'
-pd='16.68u*scale'
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} -380 170 2 0 {name=l20 sig_type=std_logic lab=IREF}
-C {lab_pin.sym} -420 200 0 0 {name=l21 sig_type=std_logic lab=TRIM0}
-C {lab_pin.sym} -380 230 2 0 {name=l22 sig_type=std_logic lab=DOWN}
-C {lab_pin.sym} -380 200 2 0 {name=l23 sig_type=std_logic lab=VCC}
-C {sg13g2_pr/rppd.sym} -380 300 0 0 {name=RDOWN
-w='1u*scale'
-l=30u
-model=rppd
-body=GND
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} -380 270 0 0 {name=l24 sig_type=std_logic lab=DOWN}
-C {lab_pin.sym} -380 330 0 0 {name=l25 sig_type=std_logic lab=GND}
-T {6.5 / 3.9 kohm, diverts about 14 % of IREF} -360 260 0 0 0.2 0.2 {}
-T {wide, so RDOWN sets the current} -340 175 0 0 0.2 0.2 {}
-T {trim up, TRIM1 high} -40 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 170 0 0 {name=MUPOFF
-l=0.13u
-w='20u*scale'
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-as='6.8p*scale'
-ad='6.8p*scale'
-ps='40.7u*scale'
-pd='40.7u*scale'
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 140 2 0 {name=l26 sig_type=std_logic lab=VCC}
-C {lab_pin.sym} -20 170 0 0 {name=l27 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 20 200 2 0 {name=l28 sig_type=std_logic lab=FEED}
-C {lab_pin.sym} 20 170 2 0 {name=l29 sig_type=std_logic lab=VCC}
-T {PD also cuts the lift current, wide for a Ron small against RUP} 60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 20 260 0 0 {name=RUP
-w='1u*scale'
-l='7.8u-2u*scale'
-model=rppd
-body=GND
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 20 230 0 0 {name=l30 sig_type=std_logic lab=FEED}
-C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=UP}
-T {1.2 kohm / 530 ohm, lifts the reference emitter for +30 %} 60 225 0 0 0.2 0.2 {}
-T {A denser stage needs more lift because the intrinsic re} 60 240 0 0 0.2 0.2 {}
-T {is a larger part of its units' emitter resistance.} 60 255 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 360 0 0 {name=MUP
-l=0.13u
-w='10u*scale'
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-as='3.4p*scale'
-ad='3.4p*scale'
-ps='20.7u*scale'
-pd='20.7u*scale'
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 20 330 2 0 {name=l32 sig_type=std_logic lab=UP}
-C {lab_pin.sym} -20 360 0 0 {name=l33 sig_type=std_logic lab=TRIM1}
-C {lab_pin.sym} 20 390 2 0 {name=l34 sig_type=std_logic lab=E}
-C {lab_pin.sym} 20 360 2 0 {name=l35 sig_type=std_logic lab=GND}
-T {Ron small against RUP} 60 390 0 0 0.2 0.2 {}
-T {power down} 360 100 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=MPD
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -200 0 0 {name=MPD
 l=0.13u
 w='4u*scale'
 ng=1
@@ -155,11 +155,200 @@ model=sg13_lv_nmos
 spiceprefix=X
 as='1.36p*scale'
 ad='1.36p*scale'
-ps='8.68u*scale'
-pd='8.68u*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {lab_pin.sym} 420 170 2 0 {name=l36 sig_type=std_logic lab=VB}
-C {lab_pin.sym} 380 200 0 0 {name=l37 sig_type=std_logic lab=PD}
-C {lab_pin.sym} 420 230 2 0 {name=l38 sig_type=std_logic lab=GND}
-C {lab_pin.sym} 420 200 2 0 {name=l39 sig_type=std_logic lab=GND}
-T {holds VB near 0.15 V with IREF flowing} 460 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 -460 0 0 {name=QRP
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {sg13g2_pr/rppd.sym} 120 -370 0 0 {name=RRP
+w='6u*scale'
+l=0.5u
+model=rppd
+body=GND
+spiceprefix=X
+b=0
+m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 -530 0 1 {name=MPG
+l=0.5u
+w='5u*scale'
+ng=1
+m=20
+model=sg13_lv_pmos
+spiceprefix=X
+as='1.7p*scale'
+ad='1.7p*scale'
+ps='10u*scale+0.68u'
+pd='10u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -530 0 0 {name=MPK
+l=0.5u
+w='5u*scale*(0.936+0.0375*scale)'
+ng=1
+m=5
+model=sg13_lv_pmos
+spiceprefix=X
+as='1.7p*scale*(0.936+0.0375*scale)'
+ad='1.7p*scale*(0.936+0.0375*scale)'
+ps='10u*scale*(0.936+0.0375*scale)+0.68u'
+pd='10u*scale*(0.936+0.0375*scale)+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 1 {name=MNG
+l=2u
+w='4u*scale'
+ng=1
+m=7
+model=sg13_lv_nmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MNA
+l=2u
+w='4u*scale'
+ng=1
+m=9
+model=sg13_lv_nmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 -100 0 0 {name=MCA
+l=0.5u
+w='4u*scale'
+ng=1
+m=9
+model=sg13_lv_nmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 0 0 0 {name=MNB
+l=2u
+w='4u*scale'
+ng=1
+m=4
+model=sg13_lv_nmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 620 -100 0 0 {name=MCB
+l=0.5u
+w='4u*scale'
+ng=1
+m=4
+model=sg13_lv_nmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 0 0 0 {name=MNC
+l=2u
+w='3.6u*scale'
+ng=1
+m=3
+model=sg13_lv_nmos
+spiceprefix=X
+as='1.224p*scale'
+ad='1.224p*scale'
+ps='7.2u*scale+0.68u'
+pd='7.2u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 -100 0 0 {name=MCC
+l=0.5u
+w='3.6u*scale'
+ng=1
+m=3
+model=sg13_lv_nmos
+spiceprefix=X
+as='1.224p*scale'
+ad='1.224p*scale'
+ps='7.2u*scale+0.68u'
+pd='7.2u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -270 0 0 {name=MSA
+l=0.13u
+w='4u*scale'
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 620 -270 0 0 {name=MSB
+l=0.13u
+w='4u*scale'
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -270 0 0 {name=MSC1
+l=0.13u
+w='4u*scale'
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -190 0 0 {name=MSC2
+l=0.13u
+w='4u*scale'
+ng=1
+m=2
+model=sg13_lv_pmos
+spiceprefix=X
+as='1.36p*scale'
+ad='1.36p*scale'
+ps='8u*scale+0.68u'
+pd='8u*scale+0.68u'
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {lab_pin.sym} -240 -200 2 0 {name=l1 sig_type=std_logic lab=GND}
+C {lab_pin.sym} -40 -200 2 0 {name=l2 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 120 -460 2 0 {name=l3 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 200 -530 0 0 {name=l4 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 320 -530 2 0 {name=l5 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 320 0 0 0 {name=l6 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 500 0 2 0 {name=l7 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 500 -100 2 0 {name=l8 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 640 0 2 0 {name=l9 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 640 -100 2 0 {name=l10 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 780 0 2 0 {name=l11 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 780 -100 2 0 {name=l12 sig_type=std_logic lab=GND}
+C {lab_pin.sym} 500 -270 2 0 {name=l13 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 640 -270 2 0 {name=l14 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 780 -270 2 0 {name=l15 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 780 -190 2 0 {name=l16 sig_type=std_logic lab=VCC}
+C {lab_pin.sym} 260 -500 2 0 {name=l17 sig_type=std_logic lab=PG}
+C {lab_pin.sym} 360 -30 2 0 {name=l18 sig_type=std_logic lab=NG}
+C {lab_pin.sym} -320 -200 0 0 {name=l19 sig_type=std_logic lab=BASE}
+C {devices/iopin.sym} -620 -560 2 0 {name=p1 lab=VCC}
+C {devices/ipin.sym} -620 -460 0 0 {name=p2 lab=IREF}
+C {devices/opin.sym} -620 -300 2 0 {name=p3 lab=VB}
+C {devices/ipin.sym} -620 60 0 0 {name=p4 lab=PD}
+C {devices/iopin.sym} -620 120 2 0 {name=p5 lab=GND}
+C {devices/ipin.sym} 400 -340 0 0 {name=p6 lab=TRIM1}
+C {devices/ipin.sym} 400 -370 0 0 {name=p7 lab=TRIM0}

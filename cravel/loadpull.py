@@ -311,7 +311,7 @@ def deck(core, found, corner, load, source_admittance, available_dbm, data, stub
               "vsupply supply 0 {vdd}", f"rsupply supply vcc {SUPPLY_RESISTANCE:g}",
               f"cbypass vcc 0 {BYPASS_CAPACITANCE:g}",
               "vpd pd 0 0", "vtrim1 trim1 0 0", "vtrim0 trim0 0 {vdd}",
-              "iiref1 vcc iref1 0.9m", "iiref2 vcc iref2 1.5m", "",
+              "iiref1 vcc iref1 1.17m", "iiref2 vcc iref2 1.95m", "",
               "* driver idle, collector on an ideal choke", "lidle dc vcc 1u", "",
               "* power stage embedding and wiring"] + embedding
     lines += ["", "xcore " + " ".join(nodes[port] for port in stage.CORE_PORTS) + " cravel_core", ""]
@@ -347,7 +347,7 @@ def evaluate_run(data, load, source_admittance, amplitude, termination, vdd, win
     if not (output > 0 and first > 0):
         raise LoadPullError("no output at the fundamental")
     change = 10 * math.log10(output / first)
-    supply = vdd * (collector + 1.5e-3)
+    supply = vdd * (collector + 1.95e-3)
     return {"pout_dbm": measure.dbm(output), "pin_dbm": measure.dbm(delivered) if delivered > 0 else float("nan"),
             "collector": collector, "pae": 100 * (output - delivered) / supply, "window_db": change,
             "current_change": abs(collector - first_current) / abs(collector)}

@@ -84,7 +84,7 @@ def deck(temp, core=CORE, step=STEP):
               "* supply ramped from 0 V through the package and board feed",
               f"vsupply vsrc 0 pwl(0 0 {RAMP:.6g} {{vdd}})", "rfeed vsrc vmid 0.5", "lfeed vmid vcc 1n",
               "* the mirrors' ideal sinks draw their full current from 0 V on, so each gate starts below ground",
-              "xref1 vcc iref1 iref_source iref=0.9m", "xref2 vcc iref2 iref_source iref=1.5m",
+              "xref1 vcc iref1 iref_source iref=1.17m", "xref2 vcc iref2 iref_source iref=1.95m",
               "vammvcc vcc vccdut 0", "vammref1 iref1 iref1dut 0", "vammref2 iref2 iref2dut 0", "",
               "* static pins from drivers on vcc, 1 ns edges, through 1 kohm"]
     for pin, states_pwl in states.items():

@@ -26,7 +26,7 @@ STAGES = {
         "prefix": "D",
         "units": 8,
         "reference": "IREF1",
-        "current": 0.9e-3,
+        "current": 1.17e-3,
         # bias feed from the ballast: 113 ohm at 60 GHz, 0.6 ohm at DC
         "choke": 300e-12,
         "wiring": {
@@ -39,7 +39,7 @@ STAGES = {
         "prefix": "P",
         "units": 16,
         "reference": "IREF2",
-        "current": 1.5e-3,
+        "current": 1.95e-3,
         # the ballast loads the joined bases directly: a choke here ends the capacitive-X1 branch
         # below three times the collector wiring, so no set is kept
         "choke": None,

@@ -29,21 +29,21 @@ foreach cell {d p} {
     set bias($cell,re_w) [expr {6.0 * $s}]      ;# same Ie Re as the units
     set bias($cell,rbase_l) [expr {1.8 * $s}]   ;# base current correction
     set bias($cell,rin_w) [expr {12.0 * $s}]    ;# parts the IREF pin from VB
-    set bias($cell,rdown_w) [expr {1.0 * $s}]   ;# trim-down leg, about 14 % of IREF
-    set bias($cell,rup_w) [expr {1.0 * $s}]     ;# trim-up lift
-    set bias($cell,mdown_w) [expr {8.0 * $s}]   ;# wide, so RDOWN sets the current
-    set bias($cell,mupoff_w) [expr {20.0 * $s}] ;# Ron small against RUP
-    set bias($cell,mup_w) [expr {10.0 * $s}]    ;# Ron small against RUP
-    set bias($cell,mpd_w) [expr {4.0 * $s}]     ;# holds VB near 0.15 V in power-down
-}
-# a denser stage needs more lift, as its intrinsic re is a larger part of the unit's
-foreach cell {d p} {
-    set bias($cell,rup_l) [expr {7.8 - 2.0 * $bias($cell,scale)}]
+    set bias($cell,mpd_w) [expr {4.0 * $s}]     ;# pulls VB low in power-down
+    set bias($cell,switch_w) [expr {8.0 * $s}]  ;# trim switches, one finger each
+
+    # finger widths of the mirrors that copy the replica's current into the trim legs
+    set bias($cell,pmos_w) [expr {5.0 * $s}]
+    set bias($cell,pmos_out_w) [expr {5.0 * $s * (0.936 + 0.0375 * $s)}] ;# stage's own k
+    set bias($cell,nmos_w) [expr {4.0 * $s}]
+    set bias($cell,leg_c_w) [expr {3.6 * $s}]
 }
 set rbase_w 1.0
 set rin_l 0.5
-set rdown_l 30.0
 set cvb 36.0 ;# VB decoupling, 2 pF
+
+# fingers of the mirrors; legs A, B and C sink 9, 4 and 3 sevenths of the diode's current
+set mirror {pmos_diode 20 pmos_out 5 nmos_diode 7 leg_a 9 leg_b 4 leg_c 3}
 
 # floorplan
 set ym 129.5
@@ -55,7 +55,7 @@ set power_x0 124.75
 set top_edge 150.0
 set track_y0 4.0
 set track_pitch 1.6
-set device_y 28.0
+set device_y 36.0
 
 set out build/layout/cravel_core.gds
 
@@ -111,6 +111,20 @@ proc drop {net x1 x2 ytop {ybot {}}} {
     lappend drops [list $net $x1 $x2 $ytop $ybot]
 }
 
+set drops4 {}
+
+# a vertical metal4 drop, for devices that sit above others
+proc drop4 {net x1 x2 ytop} {
+    global drops4
+    foreach other $drops4 {
+        lassign $other onet ox1 ox2
+        if {$x1 < $ox2 + 0.21 && $x2 > $ox1 - 0.21} {
+            error "metal4 drop $net at $x1 $x2 collides with $onet at $ox1 $ox2"
+        }
+    }
+    lappend drops4 [list $net $x1 $x2 $ytop]
+}
+
 proc gen {device args} {
     return [magic::gencell_makecell sg13g2::$device {*}$args]
 }
@@ -146,6 +160,88 @@ proc mos {type w x y dnet gnet snet bnet} {
         rect [expr {$x + 0.35}] [expr {$y - $half - 1.5}] [expr {$x + 0.845}] \
             [expr {$y - $half - 0.95}] via1
         drop $bnet [expr {$x + 0.35}] [expr {$x + 0.845}] [expr {$y - $half - 0.95}]
+    }
+}
+
+# MOS of nf fingers with its guard ring, gates joined on metal1 below and above
+# Drains are joined by a metal3 strap near the top that leaves on the left, sources by one near
+# the bottom that leaves on the right. Level 2 drops on metal2 and needs nothing below it; level 4
+# drops on metal4 over the devices below. Where the body is the source, or the gate the drain,
+# one drop serves both.
+proc mosf {type w l nf x y dnet gnet snet bnet level} {
+    set cell [gen $type w $w l $l nf $nf guard 1 conn_gates 1 viagate 0]
+    place $cell $x $y
+    set pitch [expr {$l + 0.38}]
+    set half [expr {$w / 2.0}]
+    set first [expr {$x - $nf * $pitch / 2.0}]
+    set last [expr {$x + $nf * $pitch / 2.0}]
+    set top [expr {$y + $half}]
+    set bottom [expr {$y - $half}]
+    set left [expr {$first - 1.5}]
+    set right [expr {$last + 1.5}]
+    set cut [expr {$level == 2 ? "via2" : "via3"}]
+
+    # drain and source straps
+    rect $left [expr {$top - 0.55}] [expr {$first + 0.1}] [expr {$top - 0.25}] metal3
+    rect [expr {$first + $pitch - 0.1}] [expr {$bottom + 0.25}] $right [expr {$bottom + 0.55}] metal3
+    for {set i 0} {$i <= $nf} {incr i} {
+        set cx [expr {$first + $i * $pitch}]
+        if {$i % 2 == 0} {
+            rect [expr {$cx - 0.1}] [expr {$top - 0.55}] [expr {$cx + 0.1}] [expr {$top - 0.25}] metal3
+            rect [expr {$cx - 0.1}] [expr {$top - 0.5}] [expr {$cx + 0.1}] [expr {$top - 0.3}] via2
+        } else {
+            rect [expr {$cx - 0.1}] [expr {$bottom + 0.25}] [expr {$cx + 0.1}] [expr {$bottom + 0.55}] metal3
+            rect [expr {$cx - 0.1}] [expr {$bottom + 0.3}] [expr {$cx + 0.1}] [expr {$bottom + 0.5}] via2
+        }
+    }
+    if {$nf % 2 == 0} {
+        rect [expr {$first + 0.1}] [expr {$top - 0.55}] [expr {$last + 0.1}] [expr {$top - 0.25}] metal3
+    } else {
+        rect [expr {$first + 0.1}] [expr {$top - 0.55}] [expr {$last - $pitch + 0.1}] [expr {$top - 0.25}] metal3
+    }
+    rect $left [expr {$top - 0.5}] [expr {$left + 0.6}] [expr {$top - 0.3}] $cut
+    rect [expr {$right - 0.6}] [expr {$bottom + 0.3}] $right [expr {$bottom + 0.5}] $cut
+
+    # gate: a via on the lower gate bar between the first two columns, the bar widened upwards
+    # to enclose it, because the guard ring leaves no room below
+    set gx [expr {$first + $pitch / 2.0}]
+    rect [expr {$gx - 0.15}] [expr {$bottom - 0.3}] [expr {$gx + 0.15}] [expr {$bottom - 0.09}] metal1
+    rect [expr {$gx - 0.1}] [expr {$bottom - 0.295}] [expr {$gx + 0.1}] [expr {$bottom - 0.095}] via1
+
+    # body: the guard ring's lower edge
+    rect [expr {$x + 0.35}] [expr {$bottom - 1.5}] [expr {$x + 0.845}] [expr {$bottom - 0.51}] metal1
+
+    if {$level == 2} {
+        drop $dnet $left [expr {$left + 0.6}] [expr {$top - 0.25}]
+        drop $snet [expr {$right - 0.6}] $right [expr {$bottom + 0.55}]
+        drop $gnet [expr {$gx - 0.1}] [expr {$gx + 0.1}] [expr {$bottom - 0.045}]
+        rect [expr {$x + 0.35}] [expr {$bottom - 1.5}] [expr {$x + 0.845}] [expr {$bottom - 0.95}] via1
+        drop $bnet [expr {$x + 0.35}] [expr {$x + 0.845}] [expr {$bottom - 0.95}]
+        return
+    }
+    drop4 $dnet $left [expr {$left + 0.6}] [expr {$top - 0.25}]
+    drop4 $snet [expr {$right - 0.6}] $right [expr {$bottom + 0.55}]
+
+    # the pads below the device: a join runs on metal3 to the other drop, so that metal4
+    # drops from the rows above may cross it
+    set pad [expr {$bottom - 2.0}]
+    rect [expr {$gx - 0.1}] [expr {$pad - 0.6}] [expr {$gx + 0.1}] [expr {$bottom - 0.045}] metal2
+    if {$gnet eq $dnet} {
+        stack [expr {$gx - 0.6}] [expr {$pad - 1.2}] [expr {$gx + 0.6}] $pad 2 3
+        rect $left [expr {$pad - 1.2}] [expr {$gx + 0.6}] $pad metal3
+        rect $left [expr {$pad - 0.9}] [expr {$left + 0.6}] [expr {$pad - 0.3}] via3
+    } else {
+        stack [expr {$gx - 0.6}] [expr {$pad - 1.2}] [expr {$gx + 0.6}] $pad 2 4
+        drop4 $gnet [expr {$gx - 0.6}] [expr {$gx + 0.6}] $pad
+    }
+    rect [expr {$x + 0.35}] [expr {$pad - 1.2}] [expr {$x + 0.845}] [expr {$bottom - 0.51}] metal1
+    if {$bnet eq $snet} {
+        stack [expr {$x + 0.2}] [expr {$pad - 1.2}] [expr {$x + 1.4}] $pad 1 3
+        rect [expr {$x + 0.2}] [expr {$pad - 1.2}] $right $pad metal3
+        rect [expr {$right - 0.6}] [expr {$pad - 0.9}] $right [expr {$pad - 0.3}] via3
+    } else {
+        stack [expr {$x + 0.2}] [expr {$pad - 1.2}] [expr {$x + 1.4}] $pad 1 4
+        drop4 $bnet [expr {$x + 0.2}] [expr {$x + 1.4}] $pad
     }
 }
 
@@ -218,18 +314,33 @@ proc unit {ux uy s re_cell re_w} {
     ustack $ux $uy $s -2.7 -1.6 -1.3 -3.0 1 5
 }
 
-# bias reference in the lower row's slot: same cell, orientation and rppd as a
-# unit, with its nets dropped on metal2 under the straps
+# bias reference in the lower row's slot and its replica in the upper row's: same cell,
+# orientation and rppd as the units of each row, with their nets dropped on metal2 under the
+# straps. The replica's rppd returns to GND, not to the emitter bar above it.
 proc reference {tag xr uy re_cell re_w} {
+    global row_offset
     set ry [re_y $re_w]
     set column [expr {$re_w / 2.0 - 0.07}]
     place npn13G2 $xr $uy
     place $re_cell [expr {$xr + 1.3}] [expr {$uy + $ry}] 90
+    set up [expr {$uy + 2 * $row_offset}]
+    place npn13G2 $xr $up v
+    place $re_cell [expr {$xr + 1.3}] [expr {$up - $ry}] 90
 
-    # emitter and rppd
-    drop $tag:E [expr {$xr - 0.75}] [expr {$xr + 0.995}] [expr {$uy + 0.77}]
+    # emitters and rppds; one GND run joins both far ends
+    urect $xr $uy 1 -0.75 0.77 0.995 [expr {$ry - $column}] metal2
+    urect $xr $up -1 -0.75 0.77 0.995 [expr {$ry - $column}] metal2
     rect [expr {$xr + 1.605}] [expr {$uy + $ry - $column}] [expr {$xr + 3.3}] [expr {$uy + $ry + $column}] metal2
-    drop GND [expr {$xr + 1.605}] [expr {$xr + 3.3}] [expr {$uy + $ry + $column}]
+    drop GND [expr {$xr + 1.605}] [expr {$xr + 3.3}] [expr {$up - $ry + $column}]
+
+    # replica's collector along its top and down the lane on the right
+    urect $xr $up -1 -0.925 1.01 3.76 2.2 metal1
+    urect $xr $up -1 3.54 1.2 3.76 2.2 via1
+    drop $tag:PG [expr {$xr + 3.54}] [expr {$xr + 3.76}] [expr {$up - 1.2}]
+
+    # replica's base to the VB lane
+    urect $xr $up -1 -4.35 -1.02 -0.9 -1.6 metal1
+    urect $xr $up -1 -4.35 -1.1 -3.35 -1.6 via1
 
     # base
     urect $xr $uy 1 -2.7 -1.02 -0.9 -1.6 metal1
@@ -239,7 +350,7 @@ proc reference {tag xr uy re_cell re_w} {
     # collector (VB) along the top and down the lane on the left
     urect $xr $uy 1 -4.35 1.01 0.925 2.2 metal1
     urect $xr $uy 1 -4.35 1.2 -3.35 2.2 via1
-    drop $tag:VB [expr {$xr - 4.35}] [expr {$xr - 3.35}] [expr {$uy + 2.2}]
+    drop $tag:VB [expr {$xr - 4.35}] [expr {$xr - 3.35}] [expr {$up + 1.6}]
 }
 
 # 2 x n units about one collector strap, the lower row split in the middle by the
@@ -360,34 +471,57 @@ rect [expr {$pbx - 1.25}] [expr {$rbpy + 0.305}] [expr {$pbx + 1.25}] [expr {$ym
 stack [expr {$pbx - 1.25}] [expr {$ym - $row_offset - 5.0}] [expr {$pbx + 1.25}] [expr {$ym - $row_offset - 2.5}] 2 5
 drop p:VB [expr {$pbx - 0.3}] [expr {$pbx + 0.3}] [expr {$rbpy - 0.35}]
 
+# bias devices: resistors, single-finger switches and the lowest MOS drop on metal2 to the
+# tracks; the mirrors above them drop on metal4, at x positions that keep those drops apart
+proc bias_row0 {cell switch_y rin_x rbase_x rbase_y mpd_x mpd_y switch_xs} {
+    global bias rin_l rbase_w device_y
+    resistor $bias($cell,rin_w) $rin_l $rin_x [expr {$device_y + 1.0}] $cell:IREF $cell:VB
+    resistor $rbase_w $bias($cell,rbase_l) $rbase_x $rbase_y $cell:VB $cell:BASE
+    mos sg13_lv_nmos $bias($cell,mpd_w) $mpd_x $mpd_y $cell:VB PD GND {}
+    set w $bias($cell,switch_w)
+    foreach x $switch_xs {drain gate source} {MSA TRIM1 VB MSB TRIM0 VB MSC1 TRIM1 VB MSC2 TRIM0 DCM} {
+        set drain [dict get {MSA DA MSB DB MSC1 DCM MSC2 DC} $drain]
+        mos sg13_lv_pmos $w $x $switch_y $cell:$drain $gate $cell:$source VCC
+    }
+}
+
+proc bias_mirrors {cell xs ys} {
+    global bias mirror
+    lassign $xs mpg mng mna mnb mnc mca mcc
+    lassign $ys y1 y2 y3 y4
+    set pw $bias($cell,pmos_w)
+    set nw $bias($cell,nmos_w)
+    set cw $bias($cell,leg_c_w)
+    mosf sg13_lv_pmos $pw 0.5 [dict get $mirror pmos_diode] $mpg $y1 $cell:PG $cell:PG VCC VCC 4
+    mosf sg13_lv_nmos $nw 2.0 [dict get $mirror nmos_diode] $mng $y1 $cell:NG $cell:NG GND GND 4
+    mosf sg13_lv_nmos $nw 2.0 [dict get $mirror leg_a] $mna $y2 $cell:SA $cell:NG GND GND 4
+    mosf sg13_lv_nmos $nw 2.0 [dict get $mirror leg_b] $mnb $y2 $cell:SB $cell:NG GND GND 4
+    mosf sg13_lv_nmos $cw 2.0 [dict get $mirror leg_c] $mnc $y3 $cell:SC $cell:NG GND GND 4
+    mosf sg13_lv_nmos $nw 0.5 [dict get $mirror leg_a] $mca $y3 $cell:DA $cell:VB $cell:SA GND 4
+    mosf sg13_lv_nmos $cw 0.5 [dict get $mirror leg_c] $mcc $y4 $cell:DC $cell:VB $cell:SC GND 4
+}
+
 # driver bias devices
 mim $cvb 22.0 [expr {$device_y + $cvb / 2.0 + 0.6}] d:VB GND 30.0 8.0
-resistor $rb_driver 0.5 18.0 70.0 DV d:VB
-resistor $bias(d,rin_w) $rin_l 65.0 [expr {$device_y + 1.0}] d:IREF d:VB
-resistor $rbase_w $bias(d,rbase_l) 75.0 [expr {$device_y + 2.0}] d:VB d:BASE
-resistor $bias(d,rdown_w) $rdown_l 79.0 [expr {$device_y + $rdown_l / 2.0 + 0.8}] d:DOWN GND
-resistor $bias(d,rup_w) $bias(d,rup_l) 83.0 [expr {$device_y + $bias(d,rup_l) / 2.0 + 0.8}] d:FEED d:UP
-mos sg13_lv_pmos $bias(d,mdown_w) 88.0 [expr {$device_y + $bias(d,mdown_w) / 2.0 + 2.0}] d:DOWN TRIM0 d:IREF VCC
-mos sg13_lv_pmos $bias(d,mupoff_w) 93.5 [expr {$device_y + $bias(d,mupoff_w) / 2.0 + 2.0}] d:FEED PD VCC VCC
-mos sg13_lv_nmos $bias(d,mup_w) 99.0 [expr {$device_y + $bias(d,mup_w) / 2.0 + 2.0}] d:UP TRIM1 d:E {}
-mos sg13_lv_nmos $bias(d,mpd_w) 104.0 [expr {$device_y + $bias(d,mpd_w) / 2.0 + 2.0}] d:VB PD GND {}
-tap GND 57.6 26.5
+resistor $rb_driver 0.5 18.0 78.0 DV d:VB
+bias_row0 d 42.8 61.5 73.0 [expr {$device_y + 2.0}] 78.0 [expr {$device_y + $bias(d,mpd_w) / 2.0 + 2.0}] {83.0 86.7 90.4 94.1}
+mosf sg13_lv_pmos $bias(d,pmos_out_w) 0.5 [dict get $mirror pmos_out] 99.8 42.0 d:NG d:PG VCC VCC 2
+mosf sg13_lv_nmos $bias(d,nmos_w) 0.5 [dict get $mirror leg_b] 86.27 78.0 d:DB d:VB d:SB GND 4
+bias_mirrors d {63.9 84.63 66.66 85.73 63.02 75.45 97.5} {56.0 67.0 78.0 78.0}
+tap GND 57.6 34.5
 
-# power bias devices
+# power bias devices: switches, MPD and RBASE above the VB decoupling, the rest beside it
 mim $cvb 127.5 [expr {$device_y + $cvb / 2.0 + 0.6}] p:VB GND 143.0 110.0
-resistor $bias(p,rin_w) $rin_l 175.0 [expr {$device_y + 1.0}] p:IREF p:VB
-resistor $rbase_w $bias(p,rbase_l) 191.0 [expr {$device_y + 2.5}] p:VB p:BASE
-resistor $bias(p,rdown_w) $rdown_l 196.0 [expr {$device_y + $rdown_l / 2.0 + 0.8}] p:DOWN GND
-resistor $bias(p,rup_w) $bias(p,rup_l) 201.0 [expr {$device_y + $bias(p,rup_l) / 2.0 + 0.8}] p:FEED p:UP
 set upper [expr {$device_y + $cvb + 4.0}]
-mos sg13_lv_pmos $bias(p,mdown_w) 115.0 [expr {$upper + $bias(p,mdown_w) / 2.0 + 2.0}] p:DOWN TRIM0 p:IREF VCC
-mos sg13_lv_pmos $bias(p,mupoff_w) 121.0 [expr {$upper + $bias(p,mupoff_w) / 2.0 + 2.0}] p:FEED PD VCC VCC
-mos sg13_lv_nmos $bias(p,mup_w) 127.0 [expr {$upper + $bias(p,mup_w) / 2.0 + 2.0}] p:UP TRIM1 p:E {}
-mos sg13_lv_nmos $bias(p,mpd_w) 133.0 [expr {$upper + $bias(p,mpd_w) / 2.0 + 2.0}] p:VB PD GND {}
-tap GND 136.0 26.5
+bias_row0 p [expr {$upper + $bias(p,switch_w) / 2.0 + 1.5}] 170.0 119.5 [expr {$upper + 4.0}] 137.8 \
+    [expr {$upper + $bias(p,mpd_w) / 2.0 + 1.5}] {123.35 126.96 130.57 134.18}
+mosf sg13_lv_pmos $bias(p,pmos_out_w) 0.5 [dict get $mirror pmos_out] 187.5 44.0 p:NG p:PG VCC VCC 2
+mosf sg13_lv_nmos $bias(p,nmos_w) 0.5 [dict get $mirror leg_b] 195.2 44.0 p:DB p:VB p:SB GND 2
+bias_mirrors p {167.6 188.33 170.36 189.43 166.77 179.15 168.02} {60.0 75.0 89.0 102.5}
+tap GND 112.5 34.5
 
 # tracks: shared nets first, then each cell's own
-set track_order {GND VCC PD TRIM1 TRIM0 IREF VB BASE E DOWN FEED UP DV}
+set track_order {GND VCC PD TRIM1 TRIM0 IREF VB BASE PG NG DA DB DC DCM SA SB SC DV}
 proc track_y {net} {
     global track_order track_y0 track_pitch
     set base [lindex [split $net :] end]
@@ -409,6 +543,13 @@ foreach item $drops {
     if {$ybot eq {}} {set ybot [expr {$ty - 0.6}]}
     rect $x1 $ybot $x2 $ytop metal2
     rect $x1 [expr {$ty - 0.6}] $x2 [expr {$ty + 0.6}] via2
+    lappend span($net) $x1 $x2
+}
+foreach item $drops4 {
+    lassign $item net x1 x2 ytop
+    set ty [track_y $net]
+    rect $x1 [expr {$ty - 0.6}] $x2 $ytop metal4
+    rect $x1 [expr {$ty - 0.6}] $x2 [expr {$ty + 0.6}] via3
     lappend span($net) $x1 $x2
 }
 foreach net [array names span] {

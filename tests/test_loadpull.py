@@ -182,7 +182,7 @@ def test_evaluate_run_known_power_and_efficiency(tmp_path):
     figures = loadpull.evaluate_run(data, complex(20e-3, 0), complex(20e-3, 0), 0.0, {"resistance": 50.0}, 1.2)
     assert figures["pout_dbm"] == pytest.approx(10.0, abs=0.01)
     assert figures["collector"] == pytest.approx(0.02)
-    assert figures["pae"] == pytest.approx(100 * 0.01 / (1.2 * 0.0215), rel=1e-3)
+    assert figures["pae"] == pytest.approx(100 * 0.01 / (1.2 * 0.02195), rel=1e-3)
     assert abs(figures["window_db"]) < 0.01
 
 

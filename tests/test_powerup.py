@@ -99,4 +99,4 @@ def test_deck_step(tmp_path):
     core.write_text(".subckt cravel_core a\n.ends\n")
     text = powerup.deck(85, core, 2.5e-12)
     assert ".tran 2.5e-12 9.5e-07 0 2.5e-12" in text and ".temp 85" in text
-    assert "xref1 vcc iref1 iref_source iref=0.9m" in text
+    assert "xref1 vcc iref1 iref_source iref=1.17m" in text
