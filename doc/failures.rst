@@ -213,3 +213,72 @@ The first start of attempt 2 stands. The sign-off on commit c36ba47 gives 56.86 
 edges, 57.24 to 65.88 GHz, are held), 55.00 to 65.08 at ss_hot, 55.80 to 64.93 at ss_cold and 58.62 to
 68.26 at ff_cold, with S21 at 60 GHz of 16.8 dB or more, S22 of -12.9 dB or less and S11 of -10.1 dB or
 less at every corner. The searches ran while designing and were not kept.
+
+Trim legs starved by their switches
+-----------------------------------
+
+In the first cut of the scaled trim, each NMOS leg sank its current from VB through a PMOS switch of
+8 um fingers. At ss_hot the switch of leg A dropped 0.53 V, and the legs that still conducted
+ran at drain voltages 0.3 to 0.45 V above the NMOS diode's, so leg A copied 1.34 to 1.41 times the
+diode's current where its fingers ask 1.29, and code 11 of the power stage spread from 1.28 to 1.34
+over the corners. Each leg now has a cascode whose gate is on VB, which holds the leg's drain near
+the diode's and leaves the switch's drop to the cascode, so one finger of switch serves again. These
+are operating points of the bias cells loaded by their stages, run while designing and not kept.
+
+A gate bus through the body pins
+--------------------------------
+
+The first wired bias schematic netlisted VB and the NMOS mirror's gate as GND. The buses that joined
+the cascodes' and the legs' gates ran straight through the gate pins of a row, and so across the body
+pins of the devices between them, which sit on the same line; xschem joins a wire to every pin that
+lies on it. The buses now run beside the rows, with a short drop to each gate.
+
+Multi-finger MOS and the DRC deck
+---------------------------------
+
+Magic's multi-finger MOS of the kit, with its gates joined and gate vias drawn, leaves 0.105 um
+between each column's Metal2 and the gate bar's (M2.b asks 0.21 um). The mirrors are drawn without
+the generator's gate vias, and the layout script puts one Via1 on the lower gate bar between the
+first two columns, widening the bar upwards to enclose it, because the guard ring leaves no room
+below.
+
+Every finger in every transient
+-------------------------------
+
+Magic extracts each finger as its own device, so the new bias cells put 138 MOS into the extracted
+core, where there had been 8. One nanosecond of the drive bench at tt then took 7.35 s of
+transient analysis against 1.97 s on commit 660c6d7, with the same count of Newton iterations, and
+the trim bench needed about 50 iterations a time point at its 50 ps step, for 4 minutes at tt.
+``python3 -m cravel.merge`` now writes each multi-finger MOS of the extraction as one device with m,
+which leaves 28 MOS; the whole driver's sign-off simulates that netlist (``extracted`` of its cell).
+The same nanosecond then took 2.88 s, the trim bench 3 iterations a time point, and the drive bench
+at tt 12.2 s of CPU against 8.6 s (``signoff sim signoff/cravel.toml drive --corner tt`` on commit
+6327975 and on a copy of commit 660c6d7). The timings of the one nanosecond come from ngspice's
+rusage on copies of the drive bench's deck, run while designing and not kept. Every transient bench
+of the whole driver is expected to take about 1.4 times its former CPU time, which the sign-off's
+150 minutes do not hold (not run as a whole sign-off).
+
+Trim steps short at the slow corners
+------------------------------------
+
+The trim rows ask each code within 0.02 of 0.85, 1.15 and 1.30 of code 01. On commit 6327975 code 11
+gives 1.248 (power stage) and 1.273 (driver) at ss_cold and 1.266 and 1.278 at ss_hot, and code 10
+of the power stage 1.128 at ss_cold; every other ratio holds (datasheet, 'Bias trim'). Two causes
+add up. The units' base current comes from VB too, from 1.3 % of the reference's current at
+ff_cold to about 9 % at ss_hot, and it grows faster than the current at ss_hot. And the bench's PMOS
+reference source, left about 100 mV at ss_cold, delivers 2 to 3 % less as the pin rises with the
+code.
+
+1. The replica's base on the reference's base, as first planned: code 11 of the power stage spread
+   from 1.270 (ss_hot) to 1.312 (ff_cold) with ideal reference sources. With its base on VB the
+   reference's base current through RBASE lifts the replica when beta is low, which gave 1.280 at
+   ss_hot.
+2. A stage's own mirror ratio (the PMOS output 0.981 of a quarter in the driver and 1.011 in the
+   power stage) centred both stages: code 11 from 1.283 to 1.317 over the corners and ff_cold at
+   85 C, ideal sources. These two attempts are operating points of the bias cells loaded by their
+   stages, on the schematic, run while designing and not kept.
+3. The trim bench on ss_cold with the bench's PMOS source four times as wide gave 1.264 for code 11
+   of the power stage, against 1.248. The same operating points with the bench's source in place
+   of the ideal ones gave 1.254 against 1.289, so the source's compliance accounts for most of the
+   difference between those runs and the bench. These runs were made on copies of the bench's deck
+   and were not kept.
