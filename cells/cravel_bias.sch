@@ -8,7 +8,7 @@ T {scale 1.2 is the driver (0.9 mA reference), scale 2 the power stage (1.5 mA)}
 T {Every width follows scale, so each reference runs at its own stage's unit density.} -640 -675 0 0 0.2 0.2 {}
 T {Codes 00, 01, 10 and 11 sink 0.53, 0.30, 0.13 and 0 of the reference current from VB.} -640 -655 0 0 0.2 0.2 {}
 T {parts the pin from VB} -460 -445 0 0 0.2 0.2 {}
-T {base current correction} -420 -185 0 0 0.2 0.2 {}
+T {base current correction, lifts QRP} -420 -185 0 0 0.2 0.2 {}
 T {unit density} -210 -235 0 0 0.2 0.2 {}
 T {same Ie Re as a unit} -230 -100 0 0 0.2 0.2 {}
 T {2 pF, RF ground at VB} -130 -165 0 0 0.2 0.2 {}
@@ -126,7 +126,7 @@ spiceprefix=X
 Nx=1}
 C {sg13g2_pr/rppd.sym} -320 -230 0 0 {name=RBASE
 w=1u
-l='1.8u*scale'
+l='3.6u*scale'
 model=rppd
 body=GND
 spiceprefix=X
@@ -148,15 +148,15 @@ m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -60 -200 0 0 {name=MPD
 l=0.13u
-w='4u*scale'
+w='8u*scale'
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
-as='1.36p*scale'
-ad='1.36p*scale'
-ps='8u*scale+0.68u'
-pd='8u*scale+0.68u'
+as='2.72p*scale'
+ad='2.72p*scale'
+ps='16u*scale+0.68u'
+pd='16u*scale+0.68u'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/npn13G2.sym} 100 -460 0 0 {name=QRP
 model=npn13G2
@@ -184,15 +184,15 @@ pd='10u*scale+0.68u'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -530 0 0 {name=MPK
 l=0.5u
-w='5u*scale*(0.936+0.0375*scale)'
+w='5u*scale*(0.9585+0.02625*scale)'
 ng=1
 m=5
 model=sg13_lv_pmos
 spiceprefix=X
-as='1.7p*scale*(0.936+0.0375*scale)'
-ad='1.7p*scale*(0.936+0.0375*scale)'
-ps='10u*scale*(0.936+0.0375*scale)+0.68u'
-pd='10u*scale*(0.936+0.0375*scale)+0.68u'
+as='1.7p*scale*(0.9585+0.02625*scale)'
+ad='1.7p*scale*(0.9585+0.02625*scale)'
+ps='10u*scale*(0.9585+0.02625*scale)+0.68u'
+pd='10u*scale*(0.9585+0.02625*scale)+0.68u'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_nmos.sym} 340 0 0 1 {name=MNG
 l=2u

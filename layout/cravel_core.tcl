@@ -27,14 +27,14 @@ set bias(p,scale) $density(p)
 foreach cell {d p} {
     set s $bias($cell,scale)
     set bias($cell,re_w) [expr {6.0 * $s}]      ;# same Ie Re as the units
-    set bias($cell,rbase_l) [expr {1.8 * $s}]   ;# base current correction
+    set bias($cell,rbase_l) [expr {3.6 * $s}]   ;# base current correction, also lifts the replica
     set bias($cell,rin_w) [expr {12.0 * $s}]    ;# parts the IREF pin from VB
-    set bias($cell,mpd_w) [expr {4.0 * $s}]     ;# pulls VB low in power-down
+    set bias($cell,mpd_w) [expr {8.0 * $s}]     ;# holds VB low in power-down with the full IREF
     set bias($cell,switch_w) [expr {8.0 * $s}]  ;# trim switches, one finger each
 
     # finger widths of the mirrors that copy the replica's current into the trim legs
     set bias($cell,pmos_w) [expr {5.0 * $s}]
-    set bias($cell,pmos_out_w) [expr {5.0 * $s * (0.936 + 0.0375 * $s)}] ;# stage's own k
+    set bias($cell,pmos_out_w) [expr {5.0 * $s * (0.9585 + 0.02625 * $s)}] ;# stage's own k
     set bias($cell,nmos_w) [expr {4.0 * $s}]
     set bias($cell,leg_c_w) [expr {3.6 * $s}]
 }
