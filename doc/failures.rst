@@ -262,23 +262,37 @@ Trim steps short at the slow corners
 ------------------------------------
 
 The trim rows ask each code within 0.02 of 0.85, 1.15 and 1.30 of code 01. On commit 6327975 code 11
-gives 1.248 (power stage) and 1.273 (driver) at ss_cold and 1.266 and 1.278 at ss_hot, and code 10
-of the power stage 1.128 at ss_cold; every other ratio holds (datasheet, 'Bias trim'). Two causes
-add up. The units' base current comes from VB too, from 1.3 % of the reference's current at
-ff_cold to about 9 % at ss_hot, and it grows faster than the current at ss_hot. And the bench's PMOS
-reference source, left about 100 mV at ss_cold, delivers 2 to 3 % less as the pin rises with the
-code.
+gave 1.248 (power stage) and 1.273 (driver) at ss_cold and 1.266 and 1.278 at ss_hot, and code 10
+of the power stage 1.128 at ss_cold. Two causes add up. The units' base current comes from VB too,
+from 1.3 % of the reference's current at ff_cold to about 9 % at ss_hot, and it grows faster than the
+current at ss_hot. And the bench's PMOS reference source, left about 100 mV at ss_cold, delivers
+less as the pin rises with the code (IREF2 1.84 mA at code 01 and 1.81 mA at code 11 at ss_cold, in
+an instrumented copy of the trim bench's deck with the source below).
 
-1. The replica's base on the reference's base, as first planned: code 11 of the power stage spread
-   from 1.270 (ss_hot) to 1.312 (ff_cold) with ideal reference sources. With its base on VB the
-   reference's base current through RBASE lifts the replica when beta is low, which gave 1.280 at
-   ss_hot.
-2. A stage's own mirror ratio (the PMOS output 0.981 of a quarter in the driver and 1.011 in the
-   power stage) centred both stages: code 11 from 1.283 to 1.317 over the corners and ff_cold at
-   85 C, ideal sources. These two attempts are operating points of the bias cells loaded by their
-   stages, on the schematic, run while designing and not kept.
-3. The trim bench on ss_cold with the bench's PMOS source four times as wide gave 1.264 for code 11
-   of the power stage, against 1.248. The same operating points with the bench's source in place
-   of the ideal ones gave 1.254 against 1.289, so the source's compliance accounts for most of the
-   difference between those runs and the bench. These runs were made on copies of the bench's deck
-   and were not kept.
+RBASE is now twice as long, so the reference's base current lifts the replica, whose base is on VB,
+by about what the units' base current takes from the reference. The benches' source is four times
+as wide, for 1.95 mA near weak inversion, and MPD twice as wide, because the larger IREF held VB
+high enough with PD high to leave 5.9 uA of supply current at ss_hot. Each stage's PMOS output
+ratio was recentred (0.990 of a quarter in the driver, 1.011 in the power stage). On commit 1feb983
+every ratio holds at every corner and at ff_cold and 85 C, except code 11 of the power stage at
+ss_cold, 1.2725, against 1.3176 at ff_cold and 85 C (``signoff sim signoff/cravel.toml trim --corner
+C`` on the extracted core). The two ends span the row's whole window, so no recentring holds both.
+Three attempts on that figure are recorded, each a trim bench run on the schematic (``--schematic``)
+at the corners named, on copies of the tree that were not kept:
+
+1. RBASE 1.5, 2 and 3 times its first length, with the first source: 1.251 and 1.254 at ss_cold for
+   1.5 and 2 times. With the wider source and RIN a quarter of its width, 3 times gave 1.2875 at
+   ss_cold but 1.3109 at ss_hot, 1.3152 at tt and 1.3283 at ff_cold and 85 C, so the whole spread
+   moves up together.
+2. The benches' source 4, 10 and 16 times as wide (16000 and 40000 um at 1 um, 64000 um at 4 um):
+   1.2725, 1.2767 and 1.2749 at ss_cold. A wider source delivers more current, which lifts VB, and
+   it stays at the edge of its compliance; the pin is 95 mV under VCC at code 11.
+3. RIN a quarter of its width, 12 mV more for the source: 1.2782 at ss_cold with 1.3177 at ff_cold and
+   85 C, the best pair. With the PMOS mirror at 1 um in place of 0.5 um the driver's spread fell to
+   0.027, but the power stage's stayed 0.037 (1.2754 to 1.3121); at 2 um the supply current with PD
+   high reached 15 uA at ss_hot. None was kept: the power stage's RIN would be 96 um wide, more than
+   its bias area holds, and the longer mirrors give the power stage nothing.
+
+The row trim_11_power stays in signoff/pending with its figure. A source with more compliance than
+the 95 mV that the pin leaves at 1.14 V and -20 C, or a reference that needs less than 1.3 times its
+current at its pin, is what the power stage's code 11 needs there.

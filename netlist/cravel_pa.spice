@@ -9,8 +9,10 @@ xcore VCC GND IREF1 IREF2 PD TRIM1 TRIM0 din dx3 dx1 db dc de pin px3 px1 pb pc 
 * the shunt inductor also holds RFIN and DIN at 0 V DC
 * Every match value was tuned together on the extracted core for the 3 dB band of S21 at the
 * four corners, with S21, S22 and S11 at 60 GHz held; the band moves about 3.6 GHz between
-* ss_hot and ff_cold, so the three matches are staggered over about 10 GHz.
-xlminshunt RFIN GND ind_q15 l=46.05p
+* ss_hot and ff_cold, so the three matches are staggered over about 10 GHz. The input shunt
+* and Lst1 were then shortened by 2 and 2.5 %, because the bias cells with scaled trim legs took
+* the upper edge at ss_cold to 64.73 GHz (their replica units add 0.3 to 0.6 fF to the straps).
+xlminshunt RFIN GND ind_q15 l=45.13p
 xlminseries RFIN din ind_q15 l=45.03p
 
 * driver embedding, set X2 = 6.0 ohm (X1 = -17.5 ohm in the core's C_X1D, X3 = +220 ohm)
@@ -32,7 +34,7 @@ xlwed de GND ind_q15 l={wire_scale*2.5p + emitter_extra}
 * The band wants X2's far end at the power core's input, so the line is a short join.
 xlis dout pin line_q15 z0=50 len=0.78u
 * stub to the bypass, also the driver's collector feed
-xlst1 dout VCC ind_q15 l=23.77p
+xlst1 dout VCC ind_q15 l=23.18p
 
 * power embedding, set X2 = 8.5 ohm (X1 = -10.6 ohm in the core's C_X1P, X3 = +105 ohm)
 xlx3p px3 pout ind_q15 l=293p
