@@ -122,19 +122,19 @@ $(EXTRACTED): build/layout/cravel_core.gds build/netlist/cravel_core.spice signo
 $(MERGED): $(EXTRACTED) cravel/merge.py | $(SETUP)
 	$(PYTHON) -m cravel.merge $< $@
 
-runs/embed_%.csv: $(EXTRACTED) netlist/passives.spice cravel/stage.py cravel/embed.py | $(SETUP)
-	$(PYTHON) -m cravel.stage --stage $* --core $(CURDIR)/$(EXTRACTED) --folder build/stage
+runs/embed_%.csv: $(MERGED) netlist/passives.spice cravel/stage.py cravel/embed.py | $(SETUP)
+	$(PYTHON) -m cravel.stage --stage $* --core $(CURDIR)/$(MERGED) --folder build/stage
 	$(PYTHON) -m cravel.embed --stage $* --x2 $(EMBED_GRID_$*) --solve-wiring $(EMBED_SOLVE_$*)
 
 # transient load-pull of the power core's kept sets at tt and ss_hot, committed
 # (4 kept sets x 2 corners x 29 loads, 2 ngspice runs at a time, about 30 minutes)
 loadpull: runs/embed_power.csv | $(SETUP)
-	$(PYTHON) -m cravel.loadpull --core $(CURDIR)/$(EXTRACTED) --folder build/loadpull
+	$(PYTHON) -m cravel.loadpull --core $(CURDIR)/$(MERGED) --folder build/loadpull
 
 # every bench once at the crossings of the specification's ranges, committed
 # (power last, 2 ngspice runs at a time)
-crossings: $(EXTRACTED) | $(SETUP)
-	$(PYTHON) -m cravel.crossings --core $(CURDIR)/$(EXTRACTED) --folder build/crossings -j 2
+crossings: $(MERGED) | $(SETUP)
+	$(PYTHON) -m cravel.crossings --core $(CURDIR)/$(MERGED) --folder build/crossings -j 2
 
 # power bench at ss_hot over the sign-off's 20 fixed mismatch seeds, committed
 # (21 runs of about 9 minutes, 4 at a time)
@@ -149,13 +149,13 @@ modes: netlists layout | $(SETUP)
 	$(PYTHON) -m doc.modes runs/modes.csv doc/datasheet_modes.rst
 
 # power-up and PD release of the whole driver at 27 C and 85 C, committed
-powerup: $(EXTRACTED) | $(SETUP)
-	$(PYTHON) -m cravel.powerup --core $(CURDIR)/$(EXTRACTED) --folder build/powerup -j 2
+powerup: $(MERGED) | $(SETUP)
+	$(PYTHON) -m cravel.powerup --core $(CURDIR)/$(MERGED) --folder build/powerup -j 2
 
 # S-parameters of the unit-built schematic against the extracted core at tt, also with the
 # extraction's capacitance lumped onto the core's pins, committed
-schematic-s22: $(EXTRACTED) netlists | $(SETUP)
-	$(PYTHON) -m cravel.straps --core $(CURDIR)/$(EXTRACTED) --folder build/straps
+schematic-s22: $(MERGED) netlists | $(SETUP)
+	$(PYTHON) -m cravel.straps --core $(CURDIR)/$(MERGED) --folder build/straps
 
 # power and model benches at ss_hot and the stress bench at ff_cold, -20 C, each at two
 # time steps of the long transients, committed (6 runs of 10 to 30 CPU minutes, 4 ngspice runs at a time)

@@ -197,6 +197,20 @@ named instead.
        driver unit there (rise 1.97 mA), which caps the density at (3.2 - 1.97) / 1.3 = 0.945 mA a
        unit; the driver runs at 0.9 mA.
      - stress row ``unit_current`` at ff_cold, -20 C and 85 C, trim code 11
+   * - Trim steps shrink when hot
+     - At 85 C the power stage's codes 10 and 11 gave 1.112 and 1.259 of code 01 in place of 1.15
+       and 1.30 (``make powerup`` on commit 5d22acb), because the trim-up lift was a nearly fixed
+       voltage on the reference's emitter while Vt grows.
+     - the trim codes miss their currents at 85 C
+     - Each bias cell holds a replica of its reference unit in its array's upper slot. A PMOS mirror
+       copies a quarter of the replica's current into an NMOS mirror whose three cascoded legs sink
+       fixed fractions of it from VB through PMOS switches, so each code sets the reference's own
+       current and the ratio follows it over temperature. IREF is 1.3 times the reference's current
+       at code 01, and RBASE is long enough that the reference's base current lifts the replica by
+       about what the units' base current takes. The power stage's code 11 at ss_cold stays short
+       after three recorded attempts, because the benches' reference source has 95 mV there.
+     - trim bench rows ``trim_*`` at every corner and at ff_cold and 85 C (``trim_11_power`` in
+       ``signoff/pending``), ``pd_supply``; ``make powerup``
    * - The sign-off past 150 CPU minutes on a 2-core machine
      - The clean-clone sign-off of commit de389ea used 176 CPU minutes, about 90 minutes of wall time
        on 2 cores, before the trim-code-11 stress case. Clean clones of commits 8e63bdc and 3564bc1,

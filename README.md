@@ -118,9 +118,14 @@ units themselves agree with the drawn arrays (`make schematic-s22`, `runs/schema
 6.7 um pitch, mirrored about one TopMetal1 collector strap, with each unit's rppd under its cell. DB,
 DC, PB and PC are TopMetal2 pads above their straps. Each row's emitter bar has its own TopMetal2 pad at
 its middle, and the two pads of an array (DE or PE) are joined to ground outside the core. Each bias
-reference sits in a slot at its array's middle. `signoff run signoff/cravel_core.toml` checks DRC in
-the kit's deck, LVS, the extraction and S21 around the extracted core, and plants an open Qp emitter
-in the layout script, which LVS must catch.
+reference sits in a slot at its array's middle, and the replica unit of its trim legs in the slot
+opposite, in the upper row, so both share the array's temperature. `make layout` also writes the
+LEF abstract `build/layout/cravel_core.lef`, for placing the core as a macro. `signoff run signoff/cravel_core.toml` checks DRC in
+the kit's deck, LVS, the extraction, the LEF against the layout and S21 around the extracted core,
+and plants an open Qp emitter in the layout script, which LVS must catch. Magic extracts each finger
+of a MOS as its own device, so `cravel/merge.py` writes each multi-finger MOS as one device for the
+whole driver's sign-off, which would otherwise spend a model evaluation on every finger in every
+transient.
 
 The wiring inductance of every strap, bar and stack is in `netlist/cravel_pa.spice`, counted from the
 drawn lengths at 0.5 pH per um, with the rule beside each value. These kit devices stay outside the
@@ -136,7 +141,7 @@ part of the IP.
 | RFOUT | output | 50 ohm, DC-blocked | 60 GHz output |
 | VCC | supply | 1.14 to 1.26 V | collectors and bias cells |
 | GND | ground | 0 V | emitters, substrate |
-| IREF1, IREF2 | current input | 0.9 and 1.5 mA into the pin | references of the driver and power bias cells |
+| IREF1, IREF2 | current input | 1.17 and 1.95 mA into the pin | references of the driver and power bias cells |
 | PD | static input | 0 or VCC | high turns both stages off |
 | TRIM1, TRIM0 | static inputs | 0 or VCC | quiescent current 85, 100, 115, 130 % for codes 00, 01, 10, 11 |
 
@@ -144,10 +149,11 @@ part of the IP.
 
 | path | contents |
 |---|---|
-| cells/cravel_bias.sch | bias cell: reference HBT, degeneration, trim legs, power-down switch, VB decoupling |
-| cells/cravel_core.sch | both HBT arrays, their emitter degeneration and ballast, two bias cells, the core's cmim capacitors |
+| cells/cravel_bias.sch | bias cell: reference HBT and its replica, degeneration, the mirrors and switches of the trim legs, power-down switch, VB decoupling |
+| cells/cravel_core.sch | both HBT arrays as instance arrays, their emitter degeneration and ballast, two bias cells, the core's cmim capacitors |
 | layout/cravel_core.tcl | the Magic script that draws cravel_core; layout/fix_gds.py adds EXTBlock to its rppd cells |
 | layout/plot_layout.py | the layout picture, doc/cravel_core_layout.png |
+| doc/plot_schematic.py | the leaf schematics' pictures, doc/cravel_bias_sch.png and doc/cravel_core_sch.png, from xschem's SVG print |
 | netlist/passives.spice | lumped inductor and line models with Q = 15 at 60 GHz |
 | netlist/cravel_pa.spice | the assembly: matches, embedding inductors, interstage, stubs, bypass, wiring inductance |
 | cravel/embed.py | Gmax embedding solver |
@@ -157,13 +163,16 @@ part of the IP.
 | cravel/power.py | the power bench, a command bench that places its held levels at run time |
 | cravel/stress.py | the stress bench, whose nominal and raised reference runs go side by side, and its trim-code-11 case |
 | cravel/quiet.py | the quiet bench, whose mismatch samples stop before the supply step |
+| cravel/trim.py | the trim bench: the four codes and PD in one transient without drive |
+| cravel/merge.py | the extracted core with each multi-finger MOS as one device, the netlist that the whole driver's sign-off simulates |
+| cravel/modes.py, doc/modes.py | the power and sparam benches at each trim code, and the datasheet's modes table |
 | cravel/stepcompare.py | the power, model and stress benches at two time steps of their long transients |
 | cravel/crossings.py, cravel/powerup.py, cravel/mismatch.py | the crossings, power-up and mismatch power runs |
 | cravel/model.py | the behavioural model: two memoryless stages, S21(f) and output noise |
 | cravel/modelbench.py | the model bench: block runs, fit, check against the transistors, EVM |
 | cravel/ofdm.py | the 64-QAM OFDM record and its EVM |
 | cravel/straps.py | the unit-built schematic with the extraction's capacitance, for the S22 comparison |
-| benches/ | ngspice testbenches: sparam, drive, power, stress, quiet, and the model's deck |
+| benches/ | ngspice testbenches: sparam, drive, power, stress, quiet, trim, and the model's deck |
 | signoff/ | sign-off configurations of the whole driver and the drawn core, the locked limits, the pending list |
 | runs/ | committed results of the long make targets |
 | setup/machine.sh | the check of the machine's tools and kit that every target runs first, and the install of patch and rsync |
@@ -171,7 +180,8 @@ part of the IP.
 
 The power bench runs a 60 GHz ac point for the small-signal gain and group delay, then a 5.9 ns
 amplitude ramp that locates the 4 dBm output point and OP1dB, then the sweep: -60 and -50 dBm for
-2.5 ns each, six levels held 10 ns, three 0.5 dB apart across each point, and short levels up to
+2.5 ns each, six levels held 10 ns, three 0.5 dB apart across each point, two more held 10 ns
+0.5 dB apart around OP1dB - 8 dB for the PAE at the EVM's operating point, and short levels up to
 +3 dBm for the peak PAE and saturated output.
 
 The model bench runs an .sp run, a .noise run (whose output noise must include the rppd
@@ -225,7 +235,9 @@ Longer runs are make targets whose results are committed in `runs/`:
 | make mismatch-power | runs/mismatch_power.csv | the power bench at ss_hot over the 20 mismatch seeds |
 | make step-compare | runs/step_compare.csv | the power and model benches at ss_hot and the stress bench at ff_cold and -20 C, at 0.25 and 0.5 ps |
 | make schematic-s22 | runs/schematic_s22.csv | S-parameters at tt of the schematic, with and without the extraction's capacitance, against the extracted core |
+| make modes | runs/modes.csv, doc/datasheet_modes.rst | the power and sparam benches at tt for each trim code |
 | make plots | doc/*.png, doc/datasheet_rows.rst, doc/datasheet_corners.rst | the datasheet's curves and tables from the last `make check` |
+| make schematic-png | doc/cravel_bias_sch.png, doc/cravel_core_sch.png | the leaf schematics as drawn |
 
 The power-up run was remade on the new core (commit 5d22acb, whose bias cells and assembly's DC paths
 equal c36ba47's). After a supply ramp from 0 V and after PD is released, every bias settles within
