@@ -16,7 +16,7 @@ T {pulls VB low with PD high} -20 -165 0 0 0.2 0.2 {}
 T {replica, base on VB} -10 -505 0 0 0.2 0.2 {}
 T {equal to RE} 130 -360 0 0 0.2 0.2 {}
 T {20 fingers, QRP above saturation} 150 -620 0 0 0.2 0.2 {}
-T {a quarter, less 2 % in the driver} 330 -610 0 0 0.2 0.2 {}
+T {a quarter, less 1 % in the driver} 330 -610 0 0 0.2 0.2 {}
 T {and 1 % more in the power stage} 330 -590 0 0 0.2 0.2 {}
 T {long, so legs match} 200 40 0 0 0.2 0.2 {}
 T {9 fingers, 0.30 of the reference} 530 35 0 0 0.2 0.2 {}

@@ -116,7 +116,7 @@ Modes
 -----
 
 The trim code sets the quiescent current of both stages, so each code is a mode of the driver. The
-table gives each code's figures at tt from ``make modes`` on commit 9aff7bb, which ran the power and
+table gives each code's figures at tt from ``make modes`` on commit 222207d, which ran the power and
 the sparam bench once for each code (``signoff sim signoff/cravel.toml power --corner tt --at
 trim=11`` for code 11). Only code 01 is judged by the sign-off. The PAE at OP1dB - 8 dB is taken at
 the average output of the EVM record, interpolated in output power between two levels held 10 ns
@@ -124,11 +124,11 @@ that bracket it.
 
 .. include:: datasheet_modes.rst
 
-Code 00 takes the least DC power, 33.9 mW against 39.1 mW at code 01, with nearly the same PAE at
-OP1dB - 8 dB (2.04 against 2.06 %), so it suits outputs that stay well under its OP1dB of 6.50 dBm.
-Codes 10 and 11 add at most 0.18 dB of OP1dB but lower the compression at 4 dBm out from 0.33 dB to
-0.22 and 0.17 dB. Code 11 therefore suits an output held near 4 dBm where linearity counts for more
-than the 13.1 mW of extra DC power and the lower PAE.
+Code 00 takes the least DC power, 37.9 mW against 43.9 mW at code 01, with nearly the same PAE at
+OP1dB - 8 dB (1.80 against 1.82 %), so it suits outputs that stay well under its OP1dB of 6.44 dBm.
+Codes 10 and 11 add at most 0.17 dB of OP1dB but lower the compression at 4 dBm out from 0.32 dB to
+0.21 and 0.16 dB. Code 11 therefore suits an output held near 4 dBm where linearity counts for more
+than the 11.9 mW of extra DC power and the lower PAE.
 
 Sign-off rows
 -------------
@@ -152,15 +152,15 @@ Each bias cell holds a replica of its reference unit in the empty slot of its ar
 with its base on VB and its own rppd, so that it carries the reference's current. A PMOS mirror
 copies a quarter of that current into a cascoded NMOS mirror, whose three legs sink 0.30, 0.13 and
 0.10 of it from VB through PMOS switches: the first while TRIM1 is low, the second while TRIM0 is
-low and the third while both are low. Because every leg is a fixed fraction of the reference's own
-current, each code's step follows the reference over temperature. Each pin takes about 1.3 times the
-reference's current at code 01, so the quiescent collector currents at code 01 stay near those of the
-untrimmed mirror.
+low and the third while both are low. Every leg is a fixed fraction of the reference's own current,
+so each code's step follows the reference over temperature. Each IREF pin takes 1.3 times the
+reference's current at code 01, which the legs share out, and RBASE is long enough that the
+reference's base current lifts the replica by about what the units' base current takes from VB.
 
 The trim bench steps codes 01, 00, 10 and 11 and then PD in one transient without drive, each state
 held 30 ns, and reads each stage's collector current over the last 2 ns of each state. The table
 gives each stage's current as a ratio to code 01 (``signoff sim signoff/cravel.toml trim --corner C``
-on commit 6327975, at ff_cold also with ``--at temp=85``).
+on the extracted core of commit 1feb983, at ff_cold also at 85 C).
 
 .. list-table::
    :header-rows: 1
@@ -175,52 +175,53 @@ on commit 6327975, at ff_cold also with ``--at temp=85``).
      - ff_cold, 85 C
    * - driver, code 00
      - 0.85 +- 0.02
+     - 0.850
      - 0.853
-     - 0.857
-     - 0.860
-     - 0.848
-     - 0.847
+     - 0.856
+     - 0.846
+     - 0.845
    * - driver, code 10
      - 1.15 +- 0.02
-     - 1.145
-     - 1.139
-     - 1.136
-     - 1.151
-     - 1.151
+     - 1.148
+     - 1.144
+     - 1.141
+     - 1.153
+     - 1.154
    * - driver, code 11
      - 1.30 +- 0.02
+     - 1.301
      - 1.292
-     - 1.278
-     - 1.273
-     - 1.306
-     - 1.308
+     - 1.284
+     - 1.312
+     - 1.315
    * - power stage, code 00
      - 0.85 +- 0.02
-     - 0.854
-     - 0.861
-     - 0.864
-     - 0.848
-     - 0.847
+     - 0.850
+     - 0.853
+     - 0.858
+     - 0.846
+     - 0.844
    * - power stage, code 10
      - 1.15 +- 0.02
-     - 1.144
-     - 1.134
-     - 1.128
-     - 1.151
-     - 1.151
+     - 1.149
+     - 1.146
+     - 1.138
+     - 1.153
+     - 1.156
    * - power stage, code 11
      - 1.30 +- 0.02
-     - 1.289
-     - 1.266
-     - 1.248
-     - 1.305
-     - 1.306
+     - 1.303
+     - 1.291
+     - 1.273
+     - 1.312
+     - 1.318
 
-The trim-up codes fall short at the slow corners, most at ss_cold, where the bench's PMOS reference
-source is left about 100 mV and delivers less as the pin rises with the code, and where the units'
-base current, which also comes from VB, is largest against the reference's (design failures, 'Trim
-steps short at the slow corners'). With PD high the supply current is 1.15 uA or less at every
-corner, -20 C included, and the IREF pins stay 104 mV or more under VCC at ss_cold.
+Every ratio holds but code 11 of the power stage at ss_cold, which stays in ``signoff/pending``
+after three recorded attempts (design failures, 'Trim steps short at the slow corners'). At 1.14 V
+and -20 C the IREF2 pin sits 95 mV under VCC at code 11, and the benches' PMOS source delivers
+about 2 % less current there than at code 01, where the pin is about 30 mV lower. With PD
+high the supply current is 0.84 uA or less at every corner, -20 C included, and the IREF pins stay
+95 mV or more under VCC.
 
 Full drive is +3 dBm available, the top level of the power sweep. At ff_cold and 1.26 V the peak collector-emitter voltage there is 2.50 V at -20 C
 and 2.46 V at 85 C, both in the driver. With trim code 11 the largest average collector current a unit

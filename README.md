@@ -239,12 +239,17 @@ Longer runs are make targets whose results are committed in `runs/`:
 | make plots | doc/*.png, doc/datasheet_rows.rst, doc/datasheet_corners.rst | the datasheet's curves and tables from the last `make check` |
 | make schematic-png | doc/cravel_bias_sch.png, doc/cravel_core_sch.png | the leaf schematics as drawn |
 
-The power-up run was remade on the new core (commit 5d22acb, whose bias cells and assembly's DC paths
-equal c36ba47's). After a supply ramp from 0 V and after PD is released, every bias settles within
-21 ns at 27 C and 85 C, no HBT stalls, and the supply current with PD high is under 0.011 uA. The trim
-codes give 0.86, 1.14 and 1.30 (driver) and 0.85, 1.13 and 1.29 (power stage) of code 01 at 27 C. At
-85 C the trim-up codes fall short in both stages (1.12 and 1.27, 1.11 and 1.26), which
-`signoff/pending` lists.
+The power-up run was remade on the bias cells with scaled trim legs (`make powerup` on commit
+222207d). After a supply ramp from 0 V and after PD is released, every bias settles within 38 ns at
+27 C and 85 C (the PD release is the slowest, 37.2 ns for the driver's current at 85 C, against
+20 ns before the trim mirrors), no HBT stalls, and the supply current with PD high is 0.22 uA or
+less. The trim codes give 0.850, 1.149 and 1.301 (driver) and 0.849, 1.150 and 1.303 (power stage)
+of code 01 at 27 C, and 0.848, 1.150 and 1.304, and 0.848, 1.152 and 1.307, at 85 C.
+
+These records were made before the bias cells changed (commit 1feb983) and were not remade on
+them: the crossings and the mismatch power run below, and the embedding sets, the load-pull, the
+step comparison and the schematic S22 comparison. The new cells raise the quiescent collector
+currents at code 01 by up to 5 %, most at ss_hot.
 
 The crossings were remade on the new core (`make crossings` on commit 5d22acb; its stress bench ran
 30 ns, and the stress runs at slow_bcs and fast_wcs, which timed out while the machine was shared,
