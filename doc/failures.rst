@@ -254,9 +254,10 @@ which leaves 28 MOS; the whole driver's sign-off simulates that netlist (``extra
 The same nanosecond then took 2.88 s, the trim bench 3 iterations a time point, and the drive bench
 at tt 12.2 s of CPU against 8.6 s (``signoff sim signoff/cravel.toml drive --corner tt`` on commit
 6327975 and on a copy of commit 660c6d7). The timings of the one nanosecond come from ngspice's
-rusage on copies of the drive bench's deck, run while designing and not kept. Every transient bench
-of the whole driver is expected to take about 1.4 times its former CPU time, which the sign-off's
-150 minutes do not hold (not run as a whole sign-off).
+rusage on copies of the drive bench's deck, run while designing and not kept. The two sign-offs of a
+clean clone of commit 772f7f3, alone on the 8-core machine, then used 128.5 CPU minutes in 1092 s,
+against 86.6 minutes for commit 3564bc1 run the same way; the trim bench and the power bench's two
+levels at OP1dB - 8 dB are part of the difference.
 
 Trim steps short at the slow corners
 ------------------------------------

@@ -23,46 +23,55 @@ small-signal gain and output power. Each stage is biased by its own diode-connec
 Every transistor figure below is from the extracted core: the drawn cravel_core, extracted with
 capacitance only, inside the SPICE assembly with its drawn wiring inductance, and every model figure
 from the behavioural model fitted on it. They were made by `signoff run` through `make check` on a
-clean clone of commit c36ba47 (`.ci/run` with an empty HOME), whose two sign-offs ran for 1514 s and
-used 157.2 CPU minutes while other runs shared the machine. Clean clones of commits 8e63bdc and
-3564bc1, run the same way with nothing else on the 8-core machine, gave the same row and corner
-tables in 586 and 757 s of sign-off and 64.6 and 86.6 CPU minutes. Mismatch rows ran 20 fixed-seed samples at tt. The datasheet,
-[doc/datasheet.rst](doc/datasheet.rst), gives the same run's figures at every corner, the band
-figures and the main curves.
+clean clone of commit 772f7f3 (`.ci/run` with an empty HOME, alone on the 8-core machine), whose two
+sign-offs ran for 1092 s and used 128.5 CPU minutes; the whole `.ci/run` took 20.0 minutes. Mismatch
+rows ran 20 fixed-seed samples at tt. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+the same run's figures at every corner, the band figures, the trim steps, the modes and the main
+curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| S21 at 60 GHz | at least 14 dB | 20.8 | 16.8 | 19.8 | 23.2 | sparam |
-| S22 at 60 GHz | at most -10 dB | -14.7 | -13.8 | -13.0 | -13.0 | sparam |
-| S11 at 60 GHz (stretch) | at most -10 dB | -13.0 | -10.1 | -10.6 | -10.2 | sparam |
-| lower 3 dB edge of S21 | at most 58.32 GHz | 56.86 | 55.00 | 55.80 | 58.62 | sparam |
-| upper 3 dB edge of S21 | at least 64.80 GHz | 66.50 | 65.08 | 64.93 | 68.26 | sparam |
-| lowest mu, 1 to 200 GHz | at least 1 | 1.0037 | 1.0037 | 1.0037 | 1.0037 | sparam |
-| lowest mu above 20 GHz, and where | | 1.029, 25 GHz | 1.030, 24 GHz | 1.029, 24 GHz | 1.029, 26 GHz | sparam |
-| transient gain, -50 dBm tone | at least 14 dB | 20.8 | 16.8 | 19.8 | 23.2 | drive |
-| compression at 4 dBm out | at most 1 dB | 0.33 | 0.55 | 0.38 | 0.30 | power |
-| OP1dB (stretch) | at least 7 dBm | 7.15 | 5.52 | 6.26 | 7.89 | power |
-| peak PAE | at least 10 % | 19.1 | 16.1 | 17.5 | 20.3 | power |
-| saturated output | | 9.8 dBm | 8.3 dBm | 8.8 dBm | 10.9 dBm | power |
-| quiescent DC power | at most 60 mW at tt | 39.1 | 35.7 | 34.8 | 42.4 | quiet |
-| undriven output after a 5 % supply step | at most 1 mV | below 1e-5 | below 1e-5 | below 1e-5 | below 1e-5 | quiet |
-| driver and power collector current | 7.2 and 24 mA | 7.3, 23.5 | 7.1, 22.4 | 6.9, 21.9 | 7.4, 24.4 | sparam |
+| S21 at 60 GHz | at least 14 dB | 20.7 | 16.8 | 19.8 | 22.9 | sparam |
+| S22 at 60 GHz | at most -10 dB | -14.7 | -13.8 | -12.9 | -13.0 | sparam |
+| S11 at 60 GHz (stretch) | at most -10 dB | -13.6 | -10.3 | -10.9 | -10.2 | sparam |
+| lower 3 dB edge of S21 | at most 58.32 GHz | 56.99 | 55.10 | 55.92 | 58.77 | sparam |
+| upper 3 dB edge of S21 | at least 64.80 GHz | 66.58 | 65.13 | 64.99 | 68.35 | sparam |
+| lowest mu, 1 to 200 GHz | at least 1 | 1.0036 | 1.0036 | 1.0036 | 1.0036 | sparam |
+| lowest mu above 20 GHz, and where | | 1.028, 25 GHz | 1.029, 24 GHz | 1.028, 24 GHz | 1.028, 26 GHz | sparam |
+| transient gain, -50 dBm tone | at least 14 dB | 20.8 | 16.8 | 19.8 | 23.0 | drive |
+| compression at 4 dBm out | at most 1 dB | 0.32 | 0.53 | 0.35 | 0.31 | power |
+| OP1dB (stretch) | at least 7 dBm | 7.11 | 5.49 | 6.24 | 7.68 | power |
+| peak PAE | at least 10 % | 17.3 | 14.4 | 15.6 | 18.6 | power |
+| PAE at OP1dB - 8 dB | | 1.82 | 1.32 | 1.64 | 1.95 | power |
+| saturated output | | 9.7 dBm | 8.4 dBm | 8.8 dBm | 10.8 dBm | power |
+| quiescent DC power | at most 60 mW at tt | 43.9 | 41.1 | 39.7 | 46.7 | quiet |
+| undriven output after a 5 % supply step | at most 1 mV | below 1e-5 | below 1e-5 | below 1e-6 | 1.0e-4 | quiet |
+| driver and power collector current | 7.2 and 24 mA | 7.3, 23.9 | 7.3, 23.5 | 7.1, 22.7 | 7.4, 24.4 | sparam |
+| power stage's trim code 11 against code 01 | 1.28 to 1.32 | 1.303 | 1.291 | 1.272 | 1.312 | trim |
 
 The lowest mu from 1 to 200 GHz sits at 1 GHz, where the stubs make both ports nearly lossless, so
 the lowest mu above 20 GHz is given beside it. The lower band edge at ff_cold misses its row by
-0.30 GHz and is listed in `signoff/pending`; the stretch OP1dB misses at ss_hot and ss_cold. Both
-stand after three recorded attempts (doc/failures.rst).
+0.45 GHz, and the power stage's trim code 11 at ss_cold its row by 0.008; both are listed in
+`signoff/pending`, and the stretch OP1dB misses at ss_hot and ss_cold. Each stands after three
+recorded attempts (doc/failures.rst). Every other trim step holds within 0.02 at every corner and
+at ff_cold and 85 C, and the supply current with PD high is 0.84 uA or less.
 
-Over 20 fixed-seed mismatch samples at tt, S21 spans 20.36 to 21.22 dB and the quiescent DC power
-35.97 to 42.89 mW.
+The bias cells with scaled trim legs take each IREF pin to 1.3 times its reference's current (1.17
+and 1.95 mA), add a replica of each reference and its mirrors, and lift the quiescent collector
+currents at ss_hot by 3 to 5 %. Against the sign-off of commit c36ba47 before them, the quiescent DC
+power at tt rose from 39.1 to 43.9 mW and the peak PAE at ss_hot fell from 16.1 to 14.4 %, while S21
+at ss_hot stayed 16.8 dB.
+
+Over 20 fixed-seed mismatch samples at tt, S21 spans 19.96 to 21.09 dB and the quiescent DC power
+41.88 to 46.94 mW.
 
 Full drive is the power sweep's top level, +3 dBm available. The stress bench drives there for 20 ns at ff_cold and 1.26 V. The peak
-collector-emitter voltage is 2.50 V at -20 C and 2.46 V at 85 C, both in the driver, against the 3.0 V
+collector-emitter voltage is 2.50 V at -20 C and 2.47 V at 85 C, both in the driver, against the 3.0 V
 limit that lies between BVCEO (1.6 V) and BVCBO (3.8 V) in the SG13G2 process specification, section
-3.1. Ten percent more reference current raises the average collector current at that drive by 2.4 % at
--20 C and 3.1 % at 85 C, and by 3.2, 2.9 and 2.4 % at tt, ss_hot and ss_cold. With trim code 11 the
-largest average current a unit is 2.80 mA at -20 C and 2.69 mA at 85 C, both in the driver (the power
-stage's 2.46 and 2.00 mA). Before the driver's density was raised, the same case gave 2.95 mA a driver
+3.1. Ten percent more reference current raises the average collector current at that drive by 2.7 % at
+-20 C and 2.8 % at 85 C, and by 3.2, 3.2 and 3.0 % at tt, ss_hot and ss_cold. With trim code 11 the
+largest average current a unit is 2.78 mA at -20 C and 2.69 mA at 85 C, both in the driver (the power
+stage's 2.38 and 2.00 mA). Before the driver's density was raised, the same case gave 2.95 mA a driver
 unit at -20 C (`signoff sim signoff/cravel.toml stress --corner ff_cold --at temp=-20 --at trim=11`
 on a copy of commit de389ea carrying the new stress bench), which capped the density at
 (3.2 - 1.97) / 1.3 = 0.945 mA a unit. Every unit stays under the
@@ -78,12 +87,12 @@ to.
 
 | model figure | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| gain error near 4 dBm out | at most 0.5 dB | 0.054 | 0.037 | 0.063 | 0.011 |
-| OP1dB of the model | at least 4 dBm at ss_hot | 6.92 | 5.49 | 6.11 | 7.29 |
-| driver block's share of the 1 dB at the model's OP1dB, read at PIN | | 0.56 | 0.57 | 0.62 | 0.63 |
-| power block's share | | 0.44 | 0.43 | 0.38 | 0.37 |
-| EVM, 64-QAM OFDM at OP1dB - 8 dB, equalised | at most -25 dB | -35.2 | -34.0 | -36.0 | -34.6 |
-| EVM after one gain and one delay, no equaliser | | -31.5 | -33.6 | -35.6 | -24.0 |
+| gain error near 4 dBm out | at most 0.5 dB | 0.070 | 0.026 | 0.034 | 0.017 |
+| OP1dB of the model | at least 4 dBm at ss_hot | 6.90 | 5.48 | 6.09 | 7.10 |
+| driver block's share of the 1 dB at the model's OP1dB, read at PIN | | 0.55 | 0.56 | 0.61 | 0.65 |
+| power block's share | | 0.45 | 0.44 | 0.39 | 0.35 |
+| EVM, 64-QAM OFDM at OP1dB - 8 dB, equalised | at most -25 dB | -35.5 | -33.9 | -36.0 | -34.8 |
+| EVM after one gain and one delay, no equaliser | | -30.9 | -33.7 | -35.9 | -23.5 |
 
 The model's OP1dB lies within 0.6 dB of the power bench's at every corner. The driver block is read
 at PIN, so its share holds the power core's input admittance, which moves with the power stage's
@@ -91,9 +100,9 @@ collector swing; into a linear load the driver alone compresses about 0.2 dB the
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), says what each EVM figure covers.
 
 The band figures come from the sparam bench at 50 MHz steps from 40 to 80 GHz, in the same sign-off.
-At tt the 3 dB band runs from 56.86 to 66.50 GHz, which holds the edges of 802.11ad channels 1 to 4
-(57.24 to 65.88 GHz), and the 1 dB band from 58.62 to 63.76 GHz. The group delay at 60 GHz is 52.5 ps.
-From 57 to 66 GHz S22 stays at or under -8.5 dB at tt and S11 at or under -3.3 dB. Every row of the
+At tt the 3 dB band runs from 56.99 to 66.58 GHz, which holds the edges of 802.11ad channels 1 to 4
+(57.24 to 65.88 GHz), and the 1 dB band from 58.74 to 63.84 GHz. The group delay at 60 GHz is 52.8 ps.
+From 57 to 66 GHz S22 stays at or under -8.4 dB at tt and S11 at or under -3.3 dB. Every row of the
 specification is stated at 60 GHz, and the datasheet gives the band at every corner.
 
 The embedding sets were solved on the stage Touchstones of the extracted core (`make embed`). With the
