@@ -54,6 +54,15 @@ def _window(time, start, stop, frequency):
     return end, periods
 
 
+def check_span(time, start, stop):
+    """Fails unless start to stop is a window inside the run."""
+    if not start < stop:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
+    if start < time[0] - 1e-18 or stop > time[-1] * (1 + 1e-9):
+        raise MeasureError(f"the window {start:g} to {stop:g} s lies outside the run "
+                           f"({time[0]:g} to {time[-1]:g} s)")
+
+
 def _resampled(time, values, start, end, periods, points=256):
     grid = start + (end - start) * np.arange(periods * points) / (periods * points)
     return grid, np.interp(grid, time, values)

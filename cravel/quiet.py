@@ -43,11 +43,7 @@ def control(stop):
 
 def peak_to_peak(time, values, start, stop):
     """Largest minus smallest value from start to stop, both ends interpolated."""
-    if not start < stop:
-        raise measure.MeasureError(f"the window {start:g} to {stop:g} s is empty")
-    if start < time[0] - 1e-18 or stop > time[-1] * (1 + 1e-9):
-        raise measure.MeasureError(f"the window {start:g} to {stop:g} s lies outside the run "
-                                   f"({time[0]:g} to {time[-1]:g} s)")
+    measure.check_span(time, start, stop)
     inside = values[(time > start) & (time < stop)]
     ends = np.interp([start, stop], time, values)
     return float(np.ptp(np.concatenate([inside, ends])))

@@ -61,11 +61,7 @@ def control(stop):
 
 def average(time, values, start, stop):
     """Average from start to stop, both ends interpolated."""
-    if not start < stop:
-        raise measure.MeasureError(f"the window {start:g} to {stop:g} s is empty")
-    if start < time[0] - 1e-18 or stop > time[-1] * (1 + 1e-9):
-        raise measure.MeasureError(f"the window {start:g} to {stop:g} s lies outside the run "
-                                   f"({time[0]:g} to {time[-1]:g} s)")
+    measure.check_span(time, start, stop)
     inside = (time > start) & (time < stop)
     grid = np.concatenate([[start], time[inside], [stop]])
     sampled = np.interp(grid, time, values)
