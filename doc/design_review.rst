@@ -216,7 +216,8 @@ named instead.
        on 2 cores, before the trim-code-11 stress case. Clean clones of commits 8e63bdc and 3564bc1,
        each alone on the 8-core machine, used 64.6 and 86.6 CPU minutes (586 and 757 s of sign-off).
        With the trim bench, the bias cells' mirrors and the power bench's back-off levels, a clean
-       clone of commit 772f7f3 used 128.5 CPU minutes (1092 s) the same way.
+       clone of commit 772f7f3 used 128.5 CPU minutes (1092 s) the same way, and one of commit
+       473a88f 111.9 minutes (956 s).
      - CI past its 120 minutes on a small machine
      - The quiet bench's mismatch samples stop at 1 ns and read only the DC power (27.6 to 2.6 CPU
        minutes at tt). A 0.5 ps step moved the power bench's gain by 0.10 dB and the model's OP1dB by

@@ -24,8 +24,10 @@ Every transistor figure below is from the extracted core: the drawn cravel_core,
 capacitance only, inside the SPICE assembly with its drawn wiring inductance, and every model figure
 from the behavioural model fitted on it. They were made by `signoff run` through `make check` on a
 clean clone of commit 772f7f3 (`.ci/run` with an empty HOME, alone on the 8-core machine), whose two
-sign-offs ran for 1092 s and used 128.5 CPU minutes; the whole `.ci/run` took 20.0 minutes. Mismatch
-rows ran 20 fixed-seed samples at tt. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
+sign-offs ran for 1092 s and used 128.5 CPU minutes; the whole `.ci/run` took 20.0 minutes. A clean
+clone of commit 473a88f, which adds these figures and one shared window check of two measurements,
+ran the same way in 956 s and 111.9 CPU minutes (17.7 minutes of `.ci/run`) and gave the same row
+and corner tables. Mismatch rows ran 20 fixed-seed samples at tt. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives
 the same run's figures at every corner, the band figures, the trim steps, the modes and the main
 curves.
 
