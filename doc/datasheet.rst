@@ -221,7 +221,8 @@ after three recorded attempts (design failures, 'Trim steps short at the slow co
 and -20 C the IREF2 pin sits 95 mV under VCC at code 11, and the benches' PMOS source delivers
 about 2 % less current there than at code 01, where the pin is about 30 mV lower. With PD
 high the supply current is 0.84 uA or less at every corner, -20 C included, and the IREF pins stay
-95 mV or more under VCC.
+95 mV or more under VCC, 5 mV short of the 100 mV that the reference source is meant to have, which
+``signoff/pending`` lists.
 
 Full drive is +3 dBm available, the top level of the power sweep. At ff_cold and 1.26 V the peak collector-emitter voltage there is 2.50 V at -20 C
 and 2.47 V at 85 C, both in the driver. With trim code 11 the largest average collector current a unit
