@@ -6,7 +6,8 @@ S {}
 E {}
 T {scale 1.2 is the driver (0.9 mA reference), scale 2 the power stage (1.5 mA)} -640 -700 0 0 0.25 0.25 {}
 T {Every width follows scale, so each reference runs at its own stage's unit density.} -640 -675 0 0 0.2 0.2 {}
-T {Codes 00, 01, 10 and 11 sink 0.53, 0.30, 0.13 and 0 of the reference current from VB.} -640 -655 0 0 0.2 0.2 {}
+T {Codes 00, 01, 10 and 11 sink about 0.56, 0.32, 0.14 and 0 of the reference current from VB,} -640 -655 0 0 0.2 0.2 {}
+T {a little over 0.53, 0.30 and 0.13, for the units' base current that VB also supplies.} -640 -640 0 0 0.2 0.2 {}
 T {parts the pin from VB} -460 -445 0 0 0.2 0.2 {}
 T {base current correction, lifts QRP} -420 -185 0 0 0.2 0.2 {}
 T {unit density} -210 -235 0 0 0.2 0.2 {}
@@ -19,11 +20,11 @@ T {20 fingers, QRP above saturation} 150 -620 0 0 0.2 0.2 {}
 T {a quarter, less 1 % in the driver} 330 -610 0 0 0.2 0.2 {}
 T {and 1 % more in the power stage} 330 -590 0 0 0.2 0.2 {}
 T {long, so legs match} 200 40 0 0 0.2 0.2 {}
-T {9 fingers, 0.30 of the reference} 530 35 0 0 0.2 0.2 {}
+T {9 fingers, 0.32 of the reference} 530 35 0 0 0.2 0.2 {}
 T {gate on VB} 530 -65 0 0 0.2 0.2 {}
-T {4 fingers, 0.13} 670 35 0 0 0.2 0.2 {}
+T {4 fingers, 0.14} 670 35 0 0 0.2 0.2 {}
 T {gate on VB} 670 -65 0 0 0.2 0.2 {}
-T {3 fingers, 0.10, with both low} 810 35 0 0 0.2 0.2 {}
+T {3 narrower fingers, 0.10} 810 35 0 0 0.2 0.2 {}
 T {gate on VB} 810 -65 0 0 0.2 0.2 {}
 T {on while its TRIM is low} 810 -260 0 0 0.2 0.2 {}
 T {leg C needs both low} 810 -180 0 0 0.2 0.2 {}

@@ -150,8 +150,8 @@ Bias trim
 
 Each bias cell holds a replica of its reference unit in the empty slot of its array's upper row,
 with its base on VB and its own rppd, so that it carries the reference's current. A PMOS mirror
-copies a quarter of that current into a cascoded NMOS mirror, whose three legs sink 0.30, 0.13 and
-0.10 of it from VB through PMOS switches: the first while TRIM1 is low, the second while TRIM0 is
+copies a quarter of that current into a cascoded NMOS mirror, whose three legs sink about 0.32, 0.14
+and 0.10 of it from VB through PMOS switches: the first while TRIM1 is low, the second while TRIM0 is
 low and the third while both are low. Every leg is a fixed fraction of the reference's own current,
 so each code's step follows the reference over temperature. Each IREF pin takes 1.3 times the
 reference's current at code 01, which the legs share out, and RBASE is long enough that the

@@ -36,13 +36,14 @@ foreach cell {d p} {
     set bias($cell,pmos_w) [expr {5.0 * $s}]
     set bias($cell,pmos_out_w) [expr {5.0 * $s * (0.9585 + 0.02625 * $s)}] ;# stage's own k
     set bias($cell,nmos_w) [expr {4.0 * $s}]
-    set bias($cell,leg_c_w) [expr {3.6 * $s}]
+    set bias($cell,leg_c_w) [expr {3.6 * $s}]  ;# three fingers give 0.10 with 7 of nmos_w in the diode
 }
 set rbase_w 1.0
 set rin_l 0.5
 set cvb 36.0 ;# VB decoupling, 2 pF
 
-# fingers of the mirrors; legs A, B and C sink 9, 4 and 3 sevenths of the diode's current
+# fingers of the mirrors; legs A and B sink 9 and 4 sevenths of the diode's current, about 0.32
+# and 0.14 of the reference's, a little over 0.30 and 0.13 for the units' base current
 set mirror {pmos_diode 20 pmos_out 5 nmos_diode 7 leg_a 9 leg_b 4 leg_c 3}
 
 # floorplan
