@@ -329,7 +329,7 @@ by way of the DV pin and a choke outside the core. The embedding capacitors join
    :alt: schematic of cravel_bias
 
    cravel_bias, placed once for each stage with scale 1.2 (driver) and 2 (power stage). Printed by
-   ``make schematic-png`` on commit 772f7f3.
+   ``make schematic-png`` on commit 0493d3a.
 
 Layout
 ~~~~~~
