@@ -243,7 +243,8 @@ Small-signal response
 
 The lowest mu, 1.0036, lies at 1 GHz at every corner, where the shunt stubs make both ports nearly
 lossless. Above 20 GHz mu is 1.028 or more. With the HBT wiring inductance halved, doubled, or 5 pH
-more on the emitters, mu stays at 1.0036 or more.
+more on the emitters, mu stays at 1.0036 or more. S21 and S22 are stated for the assembly's wiring
+alone.
 
 Large-signal response
 ~~~~~~~~~~~~~~~~~~~~~
@@ -342,6 +343,12 @@ Layout
 
 The inductors and lines stay outside the core as lumped models with a Q of 15 at 60 GHz, together
 with the output DC block (cmim) and the supply bypass and damping devices.
+
+Each row of an array has its own TopMetal2 emitter pad, and the two pads of an array form one core pin,
+DE for the driver and PE for the power stage. Every figure in this datasheet assumes that DE and PE
+reach the chip's ground through no more than the assembly's 2.5 pH and 3 pH. The chip's ground must
+therefore be joined straight to both pads of each array, for example by a ground sheet over the core,
+and not drawn to a ground outside it.
 
 ``make layout`` also writes a LEF abstract of the core with Magic (``build/layout/cravel_core.lef``),
 so that a chip's top level can place it as a macro. The sign-off of the drawn core checks that the

@@ -227,3 +227,8 @@ named instead.
        drift by 0.02 points (``signoff sim signoff/cravel.toml stress --corner ff_cold --at temp=-20``
        on a copy of commit 5d22acb, against its sign-off).
      - the CPU minutes that ``.ci/run`` prints beside the wall time; ``runs/step_compare.csv``
+   * - Emitter return outside the core (DR30)
+     - S21 and S22 need the assembly's 2.5 and 3 pH emitter return.
+     - blocks S21 and S22
+     - README and datasheet require ground joined straight to both pads.
+     - none, since sparam judges the assembly's wiring alone

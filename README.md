@@ -128,10 +128,13 @@ units themselves agree with the drawn arrays (`make schematic-s22`, `runs/schema
 `build/layout/cravel_core.gds` (203 x 150 um). Each array is two rows of the kit's npn13G2 cell at its
 6.7 um pitch, mirrored about one TopMetal1 collector strap, with each unit's rppd under its cell. DB,
 DC, PB and PC are TopMetal2 pads above their straps. Each row's emitter bar has its own TopMetal2 pad at
-its middle, and the two pads of an array (DE or PE) are joined to ground outside the core. Each bias
+its middle, and the two pads of an array (DE or PE) are one net, joined at the chip's top level. Each bias
 reference sits in a slot at its array's middle, and the replica unit of its trim legs in the slot
-opposite, in the upper row, so both share the array's temperature. `make layout` also writes the
-LEF abstract `build/layout/cravel_core.lef`, for placing the core as a macro. `signoff run signoff/cravel_core.toml` checks DRC in
+opposite, in the upper row, so both share the array's temperature. Every figure here assumes that DE
+and PE reach the chip's ground through no more than the assembly's 2.5 pH and 3 pH (`xlwed` and
+`xlwep` in `netlist/cravel_pa.spice`). The chip's ground must therefore be joined straight to both
+pads of each array, for example by a ground sheet over the core, and not drawn to a ground outside it.
+`make layout` also writes the LEF abstract `build/layout/cravel_core.lef`, for placing the core as a macro. `signoff run signoff/cravel_core.toml` checks DRC in
 the kit's deck, LVS, the extraction, the LEF against the layout and S21 around the extracted core,
 and plants an open Qp emitter in the layout script, which LVS must catch. Magic extracts each finger
 of a MOS as its own device, so `cravel/merge.py` writes each multi-finger MOS as one device for the
