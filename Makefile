@@ -18,6 +18,7 @@ PYTHON = python3
 # otherwise the klayout package in the venv
 KLAYOUT_HOST := $(if $(PYTHON_EXE),$(shell "$(PYTHON_EXE)" -c 'import klayout.db' 2>/dev/null && echo yes))
 KLAYOUT_PYTHON ?= $(if $(KLAYOUT_HOST),$(PYTHON_EXE),python3)
+export KLAYOUT_PYTHON
 SETUP = $(VENV)/ready $(if $(KLAYOUT_HOST),,$(VENV)/klayout-ready)
 
 .PHONY: setup machine
@@ -82,13 +83,16 @@ LEF = build/layout/cravel_core.lef
 .PHONY: layout layout-png
 layout: $(GDS) $(LEF)
 
-$(GDS) $(LEF) &: layout/cravel_core.tcl layout/fix_gds.py | $(SETUP)
+# the kit's deck finds no wide-line space violation here (see layout/wide_spacing.py), so the
+# build measures those rules itself and keeps no layout that breaks one
+$(GDS) $(LEF) &: layout/cravel_core.tcl layout/fix_gds.py layout/wide_spacing.py | $(SETUP)
 	mkdir -p $(@D)
 	rm -f $(GDS) $(LEF)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/cravel_core.tcl < /dev/null > build/layout/magic.log 2>&1; \
 	  status=$$?; ! grep -i 'error' build/layout/magic.log && [ $$status -eq 0 ] && [ -s $(GDS) ] && [ -s $(LEF) ] \
 	  || { echo "magic failed or wrote no $(GDS) or $(LEF), see build/layout/magic.log"; rm -f $(GDS) $(LEF); exit 1; }
 	$(KLAYOUT_PYTHON) layout/fix_gds.py $(GDS)
+	$(KLAYOUT_PYTHON) layout/wide_spacing.py $(GDS) cravel_core || { rm -f $(GDS) $(LEF); exit 1; }
 
 layout-png: doc/cravel_core_layout.png
 

@@ -354,3 +354,9 @@ and not drawn to a ground outside it.
 so that a chip's top level can place it as a macro. The sign-off of the drawn core checks that the
 abstract has the layout's size, that each of its 20 pins lies on its own net's metal and that every
 piece of metal lies under a pin or an obstruction.
+
+The layout meets the kit's rules for the space beside a wide line (M1.e, M1.f, M2.e to M5.e, M2.f to
+M5.f, TM2.bR) as ``layout/wide_spacing.py`` measures them, flat, in every ``make layout``, which keeps
+no layout that breaks one. The kit's deck, which the sign-off's DRC runs, measures these rules as a
+separation between a metal and its own wide part, which finds no violation even in a layout that
+breaks them, so its pass does not stand for them.

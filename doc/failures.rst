@@ -297,3 +297,17 @@ at the corners named, on copies of the tree that were not kept:
 The row trim_11_power stays in signoff/pending with its figure. A source with more compliance than
 the 95 mV that the pin leaves at 1.14 V and -20 C, or a reference that needs less than 1.3 times its
 current at its pin, is what the power stage's code 11 needs there.
+
+Wide-line space of the bias drops
+---------------------------------
+
+Most of the metal2 and metal4 drops of the bias cells are 0.6 um or 1.2 um wide and run tens of
+microns side by side, where rule Mn.e asks 0.24 um, but the layout script's drop checks held them to
+the plain Metal(n) space of 0.21 um. Four metal2 pairs among the power stage's trim switches and MPD,
+and three metal4 pairs in the mirrors of both bias cells, broke Mn.e at 0.21 and 0.22 um. The kit's
+deck, which the sign-off's DRC runs, measures the rule as a separation between a metal and its own
+wide part, and that finds none of them. The drop checks now ask 0.24 um beside a drop wider than
+0.39 um. The power stage's switches sit at a 3.64 um pitch, MPD's drain drop keeps 0.28 um from the
+last switch's, and the drops of the leg C transistors (MNC of the driver, MCC of both cells) keep
+0.26 and 0.27 um from their neighbours'. ``make layout`` measures the wide-line rules flat with
+``layout/wide_spacing.py`` and keeps no layout that breaks one.

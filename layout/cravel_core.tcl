@@ -100,13 +100,23 @@ proc pin {name x1 y1 x2 y2 type} {
 set drops {}
 set track_nets {}
 
+# least space between two drops, which run side by side over more than 1 um: 0.21 um, and
+# 0.24 um beside a drop wider than 0.39 um (the kit's Mn.b and Mn.e)
+proc drop_gap {x1 x2 ox1 ox2} {
+    if {$x2 - $x1 > 0.39 || $ox2 - $ox1 > 0.39} {
+        return 0.24
+    }
+    return 0.21
+}
+
 # a vertical metal2 drop from a terminal down to its net's metal3 track
 proc drop {net x1 x2 ytop {ybot {}}} {
     global drops
     foreach other $drops {
         lassign $other onet ox1 ox2
-        if {$x1 < $ox2 + 0.21 && $x2 > $ox1 - 0.21} {
-            error "drop $net at $x1 $x2 collides with $onet at $ox1 $ox2"
+        set gap [drop_gap $x1 $x2 $ox1 $ox2]
+        if {$x1 < $ox2 + $gap - 1e-6 && $x2 > $ox1 - $gap + 1e-6} {
+            error "drop $net at $x1 $x2 is within $gap um of $onet at $ox1 $ox2"
         }
     }
     lappend drops [list $net $x1 $x2 $ytop $ybot]
@@ -119,8 +129,9 @@ proc drop4 {net x1 x2 ytop} {
     global drops4
     foreach other $drops4 {
         lassign $other onet ox1 ox2
-        if {$x1 < $ox2 + 0.21 && $x2 > $ox1 - 0.21} {
-            error "metal4 drop $net at $x1 $x2 collides with $onet at $ox1 $ox2"
+        set gap [drop_gap $x1 $x2 $ox1 $ox2]
+        if {$x1 < $ox2 + $gap - 1e-6 && $x2 > $ox1 - $gap + 1e-6} {
+            error "metal4 drop $net at $x1 $x2 is within $gap um of $onet at $ox1 $ox2"
         }
     }
     lappend drops4 [list $net $x1 $x2 $ytop]
@@ -508,17 +519,17 @@ resistor $rb_driver 0.5 18.0 78.0 DV d:VB
 bias_row0 d 42.8 61.5 73.0 [expr {$device_y + 2.0}] 78.0 [expr {$device_y + $bias(d,mpd_w) / 2.0 + 2.0}] {83.0 86.7 90.4 94.1}
 mosf sg13_lv_pmos $bias(d,pmos_out_w) 0.5 [dict get $mirror pmos_out] 99.8 42.0 d:NG d:PG VCC VCC 2
 mosf sg13_lv_nmos $bias(d,nmos_w) 0.5 [dict get $mirror leg_b] 86.27 78.0 d:DB d:VB d:SB GND 4
-bias_mirrors d {63.9 84.63 66.66 85.73 63.02 75.45 97.5} {56.0 67.0 78.0 78.0}
+bias_mirrors d {63.9 84.63 66.66 85.73 63.07 75.45 97.55} {56.0 67.0 78.0 78.0}
 tap GND 57.6 34.5
 
 # power bias devices: switches, MPD and RBASE above the VB decoupling, the rest beside it
 mim $cvb 127.5 [expr {$device_y + $cvb / 2.0 + 0.6}] p:VB GND 143.0 110.0
 set upper [expr {$device_y + $cvb + 4.0}]
-bias_row0 p [expr {$upper + $bias(p,switch_w) / 2.0 + 1.5}] 170.0 119.5 [expr {$upper + 4.0}] 137.8 \
-    [expr {$upper + $bias(p,mpd_w) / 2.0 + 1.5}] {123.35 126.96 130.57 134.18}
+bias_row0 p [expr {$upper + $bias(p,switch_w) / 2.0 + 1.5}] 170.0 119.5 [expr {$upper + 4.0}] 137.95 \
+    [expr {$upper + $bias(p,mpd_w) / 2.0 + 1.5}] {123.35 126.99 130.63 134.27}
 mosf sg13_lv_pmos $bias(p,pmos_out_w) 0.5 [dict get $mirror pmos_out] 187.5 44.0 p:NG p:PG VCC VCC 2
 mosf sg13_lv_nmos $bias(p,nmos_w) 0.5 [dict get $mirror leg_b] 195.2 44.0 p:DB p:VB p:SB GND 2
-bias_mirrors p {167.6 188.33 170.36 189.43 166.77 179.15 168.02} {60.0 75.0 89.0 102.5}
+bias_mirrors p {167.6 188.33 170.36 189.43 166.77 179.15 168.07} {60.0 75.0 89.0 102.5}
 tap GND 112.5 34.5
 
 # tracks: shared nets first, then each cell's own

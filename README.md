@@ -136,7 +136,12 @@ and PE reach the chip's ground through no more than the assembly's 2.5 pH and 3 
 pads of each array, for example by a ground sheet over the core, and not drawn to a ground outside it.
 `make layout` also writes the LEF abstract `build/layout/cravel_core.lef`, for placing the core as a macro. `signoff run signoff/cravel_core.toml` checks DRC in
 the kit's deck, LVS, the extraction, the LEF against the layout and S21 around the extracted core,
-and plants an open Qp emitter in the layout script, which LVS must catch. Magic extracts each finger
+and plants an open Qp emitter in the layout script, which LVS must catch. The kit's deck, as the
+sign-off runs it, finds no violation of the rules that set a larger space beside a wide line (M1.e,
+M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR) even in a layout that breaks them, so `make layout` measures those itself with
+`layout/wide_spacing.py`, flat and with the figures of the kit's rule table, and keeps no layout that
+breaks one. The layout script also holds every metal2 and metal4 drop 0.24 um from a neighbour
+wider than 0.39 um. Magic extracts each finger
 of a MOS as its own device, so `cravel/merge.py` writes each multi-finger MOS as one device for the
 whole driver's sign-off, which would otherwise spend a model evaluation on every finger in every
 transient.
@@ -166,6 +171,7 @@ part of the IP.
 | cells/cravel_bias.sch | bias cell: reference HBT and its replica, degeneration, the mirrors and switches of the trim legs, power-down switch, VB decoupling |
 | cells/cravel_core.sch | both HBT arrays as instance arrays, their emitter degeneration and ballast, two bias cells, the core's cmim capacitors |
 | layout/cravel_core.tcl | the Magic script that draws cravel_core; layout/fix_gds.py adds EXTBlock to its rppd cells |
+| layout/wide_spacing.py | the kit's wide-line space rules, measured flat on the GDS by `make layout` |
 | layout/plot_layout.py | the layout picture, doc/cravel_core_layout.png |
 | doc/plot_schematic.py | the leaf schematics' pictures, doc/cravel_bias_sch.png and doc/cravel_core_sch.png, from xschem's SVG print |
 | netlist/passives.spice | lumped inductor and line models with Q = 15 at 60 GHz |
