@@ -83,8 +83,9 @@ LEF = build/layout/cravel_core.lef
 .PHONY: layout layout-png
 layout: $(GDS) $(LEF)
 
-# the kit's deck finds no wide-line space violation here (see layout/wide_spacing.py), so the
-# build measures those rules itself and keeps no layout that breaks one
+# the kit's deck finds no violation of its wide-line space rules even where a layout breaks them
+# (see layout/wide_spacing.py), so the build measures those rules itself and keeps no layout
+# that breaks one
 $(GDS) $(LEF) &: layout/cravel_core.tcl layout/fix_gds.py layout/wide_spacing.py | $(SETUP)
 	mkdir -p $(@D)
 	rm -f $(GDS) $(LEF)

@@ -359,4 +359,5 @@ The layout meets the kit's rules for the space beside a wide line (M1.e, M1.f, M
 M5.f, TM2.bR) as ``layout/wide_spacing.py`` measures them, flat, in every ``make layout``, which keeps
 no layout that breaks one. The kit's deck, which the sign-off's DRC runs, measures these rules as a
 separation between a metal and its own wide part, which finds no violation even in a layout that
-breaks them, so its pass does not stand for them.
+breaks them (it passed the layout of commit 3627fbc, which breaks M2.e four times and M4.e three
+times), so its pass does not stand for them.

@@ -303,11 +303,12 @@ Wide-line space of the bias drops
 
 Most of the metal2 and metal4 drops of the bias cells are 0.6 um or 1.2 um wide and run tens of
 microns side by side, where rule Mn.e asks 0.24 um, but the layout script's drop checks held them to
-the plain Metal(n) space of 0.21 um. Four metal2 pairs among the power stage's trim switches and MPD,
-and three metal4 pairs in the mirrors of both bias cells, broke Mn.e at 0.21 and 0.22 um. The kit's
-deck, which the sign-off's DRC runs, measures the rule as a separation between a metal and its own
-wide part, and that finds none of them. The drop checks now ask 0.24 um beside a drop wider than
+the plain Metal(n) space of 0.21 um. On the layout of commit 3627fbc, four metal2 pairs among the
+power stage's trim switches and MPD, and three metal4 pairs in the mirrors of both bias cells, broke
+Mn.e at 0.21 and 0.22 um (``layout/wide_spacing.py`` on that layout). The kit's deck, which the
+sign-off's DRC runs, measures the rule as a separation between a metal and its own wide part, and
+found none of them there, in the sign-off's run and in the kit's ``run_drc.py``, deep and flat. The drop checks now ask 0.24 um beside a drop wider than
 0.39 um. The power stage's switches sit at a 3.64 um pitch, MPD's drain drop keeps 0.28 um from the
 last switch's, and the drops of the leg C transistors (MNC of the driver, MCC of both cells) keep
-0.26 and 0.27 um from their neighbours'. ``make layout`` measures the wide-line rules flat with
+0.26 and 0.27 um from their neighbours' (the positions in the layout script of commit 9f27de2). ``make layout`` measures the wide-line rules flat with
 ``layout/wide_spacing.py`` and keeps no layout that breaks one.

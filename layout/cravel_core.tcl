@@ -519,16 +519,21 @@ resistor $rb_driver 0.5 18.0 78.0 DV d:VB
 bias_row0 d 42.8 61.5 73.0 [expr {$device_y + 2.0}] 78.0 [expr {$device_y + $bias(d,mpd_w) / 2.0 + 2.0}] {83.0 86.7 90.4 94.1}
 mosf sg13_lv_pmos $bias(d,pmos_out_w) 0.5 [dict get $mirror pmos_out] 99.8 42.0 d:NG d:PG VCC VCC 2
 mosf sg13_lv_nmos $bias(d,nmos_w) 0.5 [dict get $mirror leg_b] 86.27 78.0 d:DB d:VB d:SB GND 4
+# MNC at 63.07 and MCC at 97.55 keep their 0.6 um drain drops 0.26 and 0.27 um from MNA's gate
+# drop and MNG's source drop (Mn.e)
 bias_mirrors d {63.9 84.63 66.66 85.73 63.07 75.45 97.55} {56.0 67.0 78.0 78.0}
 tap GND 57.6 34.5
 
 # power bias devices: switches, MPD and RBASE above the VB decoupling, the rest beside it
 mim $cvb 127.5 [expr {$device_y + $cvb / 2.0 + 0.6}] p:VB GND 143.0 110.0
 set upper [expr {$device_y + $cvb + 4.0}]
+# switches at a 3.64 um pitch keep their 0.6 um drops 0.24 um apart, and MPD at 137.95 keeps its
+# drain drop 0.28 um from the last switch's (Mn.e)
 bias_row0 p [expr {$upper + $bias(p,switch_w) / 2.0 + 1.5}] 170.0 119.5 [expr {$upper + 4.0}] 137.95 \
     [expr {$upper + $bias(p,mpd_w) / 2.0 + 1.5}] {123.35 126.99 130.63 134.27}
 mosf sg13_lv_pmos $bias(p,pmos_out_w) 0.5 [dict get $mirror pmos_out] 187.5 44.0 p:NG p:PG VCC VCC 2
 mosf sg13_lv_nmos $bias(p,nmos_w) 0.5 [dict get $mirror leg_b] 195.2 44.0 p:DB p:VB p:SB GND 2
+# MCC at 168.07 keeps its drain drop 0.26 um from MNC's 1.2 um gate drop (Mn.e)
 bias_mirrors p {167.6 188.33 170.36 189.43 166.77 179.15 168.07} {60.0 75.0 89.0 102.5}
 tap GND 112.5 34.5
 

@@ -5,8 +5,8 @@
 The kit's rules M1.e, M1.f, Mn.e, Mn.f and TM2.bR set a larger space beside a line wider than a
 given width over a parallel run longer than a given length. The kit's KLayout deck, which the
 sign-off's drc check runs, measures them as a separation between a metal and the wide part of the
-same metal, and that finds nothing on the drawn core: two 0.6 um Metal2 lines 0.21 um apart over
-60 um pass it. This script measures them as a space of the metal itself, with the projection
+same metal, and that finds nothing: on the core's layout of commit 3627fbc, two 0.6 um Metal2
+lines 0.21 um apart over 60 um passed it. This script measures them as a space of the metal itself, with the projection
 metric and the run as the least projection, and keeps the pairs in which one side lies on a part
 of the metal wider than the rule's width (the opening of the metal by half that width) for more
 than the run.
@@ -91,7 +91,10 @@ def check(gds, top=None, pdk_root=None):
     if not Path(gds).is_file():
         raise SpacingError(f"no layout at {gds}")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise SpacingError(f"can't read {gds}: {error}") from error
     if top:
         cell = layout.cell(top)
         if cell is None:

@@ -138,11 +138,12 @@ pads of each array, for example by a ground sheet over the core, and not drawn t
 the kit's deck, LVS, the extraction, the LEF against the layout and S21 around the extracted core,
 and plants an open Qp emitter in the layout script, which LVS must catch. The kit's deck, as the
 sign-off runs it, finds no violation of the rules that set a larger space beside a wide line (M1.e,
-M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR) even in a layout that breaks them, so `make layout` measures those itself with
+M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR) even in a layout that breaks them: on the layout of
+commit 3627fbc, which `layout/wide_spacing.py` finds breaking M2.e four times and M4.e three times,
+the sign-off's DRC passed. So `make layout` measures those rules itself with
 `layout/wide_spacing.py`, flat and with the figures of the kit's rule table, and keeps no layout that
 breaks one. The layout script also holds every metal2 and metal4 drop 0.24 um from a neighbour
-wider than 0.39 um. Magic extracts each finger
-of a MOS as its own device, so `cravel/merge.py` writes each multi-finger MOS as one device for the
+wider than 0.39 um. Magic extracts each finger of a MOS as its own device, so `cravel/merge.py` writes each multi-finger MOS as one device for the
 whole driver's sign-off, which would otherwise spend a model evaluation on every finger in every
 transient.
 
